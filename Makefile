@@ -1,0 +1,24 @@
+PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all cosim test conversion signoff clean
+
+all: cosim
+
+cosim: build/cosim/sakmix_seq_cosim.so
+
+build/cosim/sakmix_seq_cosim.so: rtl/sakmix_seq.sv rtl/sakmix_seq_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+conversion: cosim
+	$(SIGNOFF) sim signoff/sakmix.toml conversion --corner $(CORNER)
+
+signoff: cosim
+	$(SIGNOFF) run signoff/sakmix.toml
+
+clean:
+	rm -rf build

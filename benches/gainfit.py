@@ -1,0 +1,112 @@
+"""Conversion-gain fit from a transient of the whole mixer."""
+
+import math
+import re
+
+import numpy
+
+
+class FitError(Exception):
+    pass
+
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise FitError(f"cannot read waveform file {path}: {error.strerror}") from None
+    if not lines:
+        raise FitError(f"waveform file {path} is empty")
+    header = [word.lower() for word in lines[0].split()]
+    wanted = ["time", *(name.lower() for name in names)]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise FitError(f"waveform file {path} has no column {', '.join(missing)} (it has {', '.join(header) or 'none'})")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise FitError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if len(rows) < 2:
+        raise FitError(f"waveform file {path} holds fewer than two points")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise FitError(f"waveform file {path} holds a value that is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise FitError(f"waveform file {path} has time points out of order")
+    return {name: table[:, header.index(name)] for name in wanted}
+
+
+def rising_edges(time, value, level):
+    """Times at which value crosses level going up, by linear interpolation."""
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = numpy.nonzero(below & above)[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def tone_phasor(samples, cycles):
+    """Least-squares fit of a + b cos + c sin at `cycles` periods over the record; returns (b - jc) as a phasor."""
+    samples = numpy.asarray(samples, dtype=float)
+    count = len(samples)
+    angle = 2 * math.pi * cycles * numpy.arange(count) / count
+    basis = numpy.column_stack([numpy.ones(count), numpy.cos(angle), numpy.sin(angle)])
+    solution, *_ = numpy.linalg.lstsq(basis, samples, rcond=None)
+    return complex(solution[1], -solution[2])
+
+
+def port_phasor(time, value, frequency, start, stop, points_per_period=64):
+    """Phasor of the tone at frequency in value over [start, stop], resampled onto a uniform grid."""
+    if start < time[0] or stop > time[-1]:
+        raise FitError(f"the port window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    count = int(round((stop - start) * frequency * points_per_period))
+    grid = start + numpy.arange(count) / (frequency * points_per_period)
+    resampled = numpy.interp(grid, time, value)
+    angle = 2 * math.pi * frequency * (grid - start)
+    basis = numpy.column_stack([numpy.ones(count), numpy.cos(angle), numpy.sin(angle)])
+    solution, *_ = numpy.linalg.lstsq(basis, resampled, rcond=None)
+    return complex(solution[1], -solution[2])
+
+
+def conversion_gain(waves, rf_hz, vdd, settle=16, record=32):
+    """Gain in dB of (out_p - out_n) at the adc_clk instants over the RF port voltage, and the output phasor.
+
+    The tone sits 1/record of the output rate away from the LO, so a record holds exactly one IF period.
+    """
+    instants = rising_edges(waves["time"], waves["v(adc_clk)"], vdd / 2)
+    if len(instants) < settle + record:
+        raise FitError(f"only {len(instants)} adc_clk edges, fewer than {settle} of settling and {record} to fit")
+    used = instants[settle:settle + record]
+    period = numpy.diff(used)
+    if period.max() > 1.01 * period.min():
+        raise FitError(f"adc_clk is not periodic over the record ({period.min():.4g} to {period.max():.4g} s)")
+    output = numpy.interp(used, waves["time"], waves["v(out_p)"] - waves["v(out_n)"])
+    out = tone_phasor(output, 1)
+    span = record * float(numpy.mean(period))
+    port = port_phasor(waves["time"], waves["v(rf_in)"], rf_hz, used[0], used[0] + span)
+    if abs(port) == 0:
+        raise FitError("the RF port carries no tone")
+    if abs(out) == 0:
+        raise FitError("the output carries no tone")
+    return 20 * math.log10(abs(out) / abs(port)), out
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise FitError(f"'{text}' is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1)
+
+
+def step_db(first, second):
+    """Gain step between the ranges, whichever is larger."""
+    return abs(first - second)

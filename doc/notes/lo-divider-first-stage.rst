@@ -1,0 +1,28 @@
+Divider first stage at 3.6 GHz
+==============================
+
+``sakmix_div4`` is two TSPC flip-flops, each with its inverted output fed
+back to its input, and an output buffer for the 60 fF clk load.
+
+Cause
+-----
+
+In the first netlist both flip-flops used 1 um devices and the first
+flip-flop clocked the second directly. At ss_cold with a 3.6 GHz LO the
+first output swung only from 0 V to 0.8 V under the clock load of the
+second stage, and the second flip-flop did not toggle (``signoff sim`` of
+``benches/divider.sp`` with ``--at flo=3.6g``, schematic).
+
+Fix
+---
+
+The first flip-flop uses 2 um devices (1 um for the input NMOS), and a
+0.5/1 um inverter between the stages takes the second flip-flop's clock load
+off it. The second flip-flop keeps 1 um devices. The divider then gives a
+ratio of 4.000 at ss_cold from a 3.6 GHz LO and draws 0.16 mW at tt from a
+2.4 GHz LO (same bench, schematic).
+
+The operating point of this bench failed to converge at ss_cold until the
+deck set ``rshunt=1e9``, because the TSPC stacks leave internal nodes with
+no DC path. The 1 Gohm shunts carry about 1 nA and do not change the
+figures.

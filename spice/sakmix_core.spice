@@ -1,0 +1,79 @@
+* sakmix sampler core
+
+.subckt sakmix_core xp lop lon int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 vcm read_p read_n range_hi vdd vss
+
+* lo switches
+* 18u stays near 80 ohm at ss_hot with the gate at 0.75 V + vdd/2 and Y at 0.35 V
+XLOP xp lop yp vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
+XLON xp lon yn vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
+CWXP xp vss 10f
+
+* low-range leak match
+* at 1.2 GHz this capacitor carries about as much charge between the paths as Cp does at 2.4 GHz, so both ranges leak alike
+* it is about 30 % above Cp, which also makes up for the transconductor's roll-off from 1.2 to 2.4 GHz
+* its bottom plate faces the switch, where the plate parasitic adds only in series when the switch is off
+XCLR xp xl cap_cmim w=18.5u l=18.5u
+CPXL xl vss 3f
+XMLR xl range_lo vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
+XMRN range_lo range_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRP range_lo range_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* history capacitors, 11.2 pF each
+XCHP1 yp vss cap_cmim w=61u l=61u
+XCHP2 yp vss cap_cmim w=61u l=61u
+XCHN1 yn vss cap_cmim w=61u l=61u
+XCHN2 yn vss cap_cmim w=61u l=61u
+CWYP yp vss 20f
+CWYN yn vss 20f
+
+* rotating capacitors
+XS0P yp read_p int0 bpv0 rd0 rst0 vcm vrd vss sakmix_core_slice
+XS1P yp read_p int1 bpv1 rd1 rst1 vcm vrd vss sakmix_core_slice
+XS2P yp read_p int2 bpv2 rd2 rst2 vcm vrd vss sakmix_core_slice
+XS3P yp read_p int3 bpv3 rd3 rst3 vcm vrd vss sakmix_core_slice
+XS0N yn read_n int0 bpv0 rd0 rst0 vcm vrd vss sakmix_core_slice
+XS1N yn read_n int1 bpv1 rd1 rst1 vcm vrd vss sakmix_core_slice
+XS2N yn read_n int2 bpv2 rd2 rst2 vcm vrd vss sakmix_core_slice
+XS3N yn read_n int3 bpv3 rd3 rst3 vcm vrd vss sakmix_core_slice
+CWRP read_p vss 30f
+CWRN read_n vss 30f
+
+* stack return
+* the stack returns to about 0.15 V rather than vss, so that a -0.2 V sample never lifts an off switch's Vgs above zero
+XRRT vcm vrd vss rppd w=1u l=20u b=0
+XRRB vrd vss vss rppd w=1u l=20u b=0
+XCRD1 vrd vss cap_cmim w=57.7u l=57.7u
+XCRD2 vrd vss cap_cmim w=57.7u l=57.7u
+
+* vcm decoupling, 20 pF
+XCVCM1 vcm vss cap_cmim w=57.7u l=57.7u
+XCVCM2 vcm vss cap_cmim w=57.7u l=57.7u
+XCVCM3 vcm vss cap_cmim w=57.7u l=57.7u
+XCVCM4 vcm vss cap_cmim w=57.7u l=57.7u
+.ends sakmix_core
+
+* one rotating capacitor of one path, two 4 pF halves
+.subckt sakmix_core_slice y bus int bpv rd rst vcm vrd vss
+XCA ta ba cap_cmim w=51.5u l=51.5u
+XCB tb bb cap_cmim w=51.5u l=51.5u
+* bottom plates on metal5 over substrate
+CPA ba vss 30f
+CPB bb vss 30f
+
+* integrate
+* int and bpv in series set the charging time of each half, 2 x 170 ohm x 4 pF
+XINTA ta int y vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
+XINTB tb int y vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
+XBPVA ba bpv vcm vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
+XBPVB bb bpv vcm vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
+
+* reset
+XRSTA ta rst vcm vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=8.35p as=8.35p pd=48.34u ps=48.34u
+XRSTB tb rst vcm vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=8.35p as=8.35p pd=48.34u ps=48.34u
+
+* stacked read
+* small switches suffice, since the bus charges through 2 pF in series with 0.1 pF
+XRDL ba rd vrd vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
+XRDM ta rd bb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
+XRDU tb rd bus vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
+.ends sakmix_core_slice

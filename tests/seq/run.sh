@@ -1,0 +1,14 @@
+#!/bin/sh
+# Icarus testbench of the sequencer; exits non-zero on any miss.
+set -eu
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+rtl=${SEQ_RTL:-$root/rtl/sakmix_seq.sv}
+out="$root/build/tests/seq"
+mkdir -p "$out"
+
+iverilog -g2012 -Wall -o "$out/sakmix_seq_tb.vvp" "$rtl" "$root/tests/seq/sakmix_seq_tb.sv"
+vvp -n "$out/sakmix_seq_tb.vvp" | tee "$out/run.log"
+
+grep -q '^failures = 0$' "$out/run.log"
+grep -q '^reset_unknown_outputs = 0$' "$out/run.log"

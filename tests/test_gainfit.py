@@ -1,0 +1,160 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import gainfit  # noqa: E402
+
+LO_HZ, RATIO, VDD = 2.4e9, 8, 1.2
+RF_HZ = LO_HZ * (1 + 1 / (RATIO * 32))
+SLOT = RATIO / LO_HZ
+STEP = 1 / (LO_HZ * 64)
+
+
+def mixer_waves(port=5e-3, gain=10.0, phase=0.3, swap_lo=False, swap_outputs=False, scale=1.0):
+    """An ideal charge-sampling mixer: each slot integrates rf times the LO sign, and the output holds it."""
+    time = numpy.arange(0, 60 * SLOT, STEP)
+    rf = port * numpy.cos(2 * math.pi * RF_HZ * time + phase)
+    lo = numpy.where(numpy.sin(2 * math.pi * LO_HZ * time) >= 0, 1.0, -1.0) * (-1 if swap_lo else 1)
+    slot = (time // SLOT).astype(int)
+    sums = numpy.bincount(slot, weights=rf * lo) * STEP / SLOT * (math.pi / 2) * gain * scale
+    # a slot's result appears a quarter slot into the next one, as a stacked read does
+    shown = numpy.floor((time - SLOT / 4) / SLOT).astype(int) - 1
+    held = numpy.where(shown >= 0, sums[numpy.clip(shown, 0, None)], 0.0)
+    out_p, out_n = 0.6 + held / 2, 0.6 - held / 2
+    if swap_outputs:
+        out_p, out_n = out_n, out_p
+    adc = numpy.where((time % SLOT) < SLOT / 2, VDD, 0.0)
+    return {"time": time, "v(rf_in)": rf, "v(out_p)": out_p, "v(out_n)": out_n, "v(adc_clk)": adc}
+
+
+def write(path, waves):
+    names = ["time", "v(rf_in)", "v(out_p)", "v(out_n)", "v(adc_clk)"]
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*(waves[name] for name in names))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_tone_returns_its_gain():
+    count = 32
+    samples = 0.02 * numpy.cos(2 * math.pi * numpy.arange(count) / count + 1.1) + 0.3
+    phasor = gainfit.tone_phasor(samples, 1)
+    assert abs(phasor) == pytest.approx(0.02, rel=1e-9)
+    assert math.atan2(phasor.imag, phasor.real) == pytest.approx(1.1, abs=1e-9)
+
+
+def tone_waves(port=5e-3, output=40e-3, phase=0.7):
+    """A held IF tone of known amplitude at the slot rate, and the RF tone at the port."""
+    time = numpy.arange(0, 60 * SLOT, STEP)
+    shown = numpy.floor((time - SLOT / 4) / SLOT)
+    held = output * numpy.cos(2 * math.pi * shown / 32 + phase)
+    adc = numpy.where((time % SLOT) < SLOT / 2, VDD, 0.0)
+    rf = port * numpy.cos(2 * math.pi * RF_HZ * time)
+    return {"time": time, "v(rf_in)": rf, "v(out_p)": 0.6 + held / 2, "v(out_n)": 0.6 - held / 2, "v(adc_clk)": adc}
+
+
+def test_known_tone_gain_to_a_hundredth_of_a_db():
+    gain, phasor = gainfit.conversion_gain(tone_waves(port=5e-3, output=40e-3), RF_HZ, VDD)
+    assert gain == pytest.approx(20 * math.log10(8), abs=0.01)
+    assert abs(phasor) == pytest.approx(40e-3, rel=1e-3)
+
+
+def test_ideal_mixer_gain_is_near_its_sinc():
+    gain, _ = gainfit.conversion_gain(mixer_waves(gain=10.0), RF_HZ, VDD)
+    # one slot of moving average at the IF offset costs sinc(pi/32); the image of 2 fLO adds a few hundredths
+    assert gain == pytest.approx(20 * math.log10(10.0 * math.sin(math.pi / 32) / (math.pi / 32)), abs=0.05)
+
+
+def test_factor_of_two_is_seen():
+    first, _ = gainfit.conversion_gain(mixer_waves(), RF_HZ, VDD)
+    second, _ = gainfit.conversion_gain(mixer_waves(scale=2.0), RF_HZ, VDD)
+    assert second - first == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_swapping_lo_flips_the_output():
+    _, plain = gainfit.conversion_gain(mixer_waves(), RF_HZ, VDD)
+    _, swapped = gainfit.conversion_gain(mixer_waves(swap_lo=True), RF_HZ, VDD)
+    assert swapped == pytest.approx(-plain, rel=1e-6)
+
+
+def test_swapped_output_pair_flips_the_output():
+    _, plain = gainfit.conversion_gain(mixer_waves(), RF_HZ, VDD)
+    _, swapped = gainfit.conversion_gain(mixer_waves(swap_outputs=True), RF_HZ, VDD)
+    assert swapped == pytest.approx(-plain, rel=1e-6)
+    assert abs(plain + swapped) < 1e-3 * abs(plain)
+
+
+def test_gain_step_in_both_orders():
+    assert gainfit.step_db(20.5, 19.0) == pytest.approx(1.5)
+    assert gainfit.step_db(19.0, 20.5) == pytest.approx(1.5)
+
+
+def test_rising_edges_not_falling():
+    time = numpy.linspace(0, 4, 401)
+    value = numpy.where((time % 2) < 1, 0.0, 1.0)
+    edges = gainfit.rising_edges(time, value, 0.5)
+    assert list(numpy.round(edges, 2)) == [1.0, 3.0]
+
+
+def test_file_round_trip(tmp_path):
+    waves = mixer_waves()
+    path = tmp_path / "high.dat"
+    write(path, waves)
+    read = gainfit.read_waveforms(path, ["v(rf_in)", "v(out_p)", "v(out_n)", "v(adc_clk)"])
+    direct, _ = gainfit.conversion_gain(waves, RF_HZ, VDD)
+    again, _ = gainfit.conversion_gain(read, RF_HZ, VDD)
+    assert again == pytest.approx(direct, abs=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(gainfit.FitError, match="cannot read"):
+        gainfit.read_waveforms(tmp_path / "absent.dat", ["v(out_p)"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("time v(out_p)\n0 0.1\n1e-9 nonsense\n")
+    with pytest.raises(gainfit.FitError, match="not a number"):
+        gainfit.read_waveforms(path, ["v(out_p)"])
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time v(out_p)\n0 0.1\n1e-9\n")
+    with pytest.raises(gainfit.FitError, match="fields"):
+        gainfit.read_waveforms(path, ["v(out_p)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "columns.dat"
+    path.write_text("time v(out_p)\n0 0.1\n1e-9 0.2\n")
+    with pytest.raises(gainfit.FitError, match="no column v\\(out_n\\)"):
+        gainfit.read_waveforms(path, ["v(out_p)", "v(out_n)"])
+
+
+def test_too_few_samples_fails():
+    waves = mixer_waves()
+    keep = waves["time"] < 30 * SLOT
+    with pytest.raises(gainfit.FitError, match="adc_clk edges"):
+        gainfit.conversion_gain({key: value[keep] for key, value in waves.items()}, RF_HZ, VDD)
+
+
+def test_bench_without_waveforms_exits_nonzero(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py")], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in done.stderr
+    assert "gain_" not in done.stdout
+
+
+def test_ngspice_failures_are_found():
+    import conversion
+    assert conversion.first_failure("Note: No compatibility mode selected!\nCannot open shared library x.so\n").startswith("Cannot open")
+    assert conversion.first_failure("Instance: a1   Message: d_cosim failed to load simulation binary x.so.\n")
+    assert conversion.first_failure("Error: no such vector v(out_p)\n")
+    assert conversion.first_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert conversion.first_failure("Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 9\n") == ""

@@ -1,0 +1,54 @@
+# sakmix
+
+sakmix is a two-range charge-sampling downconversion mixer for the receive path of a software-defined radio, in IHP SG13G2 with sg13_lv devices at 1.2 V. A cascoded inverter transconductor turns the RF port voltage into a current, which LO+ and LO- switches steer into two pseudo-differential sampling paths. Each path integrates on a history capacitor Ch and on one of four rotating capacitors Cr for N LO cycles, so the output rate is 300 MS/s from both a 2.4 GHz LO (N = 8) and a 1.2 GHz LO (N = 4). Integrating N cycles is a moving average that cancels the 1/fLO loss of charge sampling, so gain and the Ch/Cr IIR corner are the same in both ranges. Each Cr is two halves that integrate in parallel and are read stacked in series, which doubles the sampled voltage. PMOS source followers drive the ADC.
+
+```
+ rf_in --+--||-- sakmix_gm --||Cc-- X' --[LO+]-- Y+ --+-- Ch+
+         |                          |                 +--[INT k]-- Cr+k (two halves, x4) --[RD k, stacked]-- read+ -- sakmix_sf -- out_p
+       rppd 50                      +--[LO-]-- Y- -- (mirror image) ------------------------------------------ read- -- sakmix_sf -- out_n
+ lo_in -- sakmix_lobuf --+-- LO+/LO- (AC-coupled, 0.75 V DC)
+                         +-- sakmix_div4 (TSPC) -- clk -- sakmix_seq (SystemVerilog) -- phase[3:0] -- sakmix_retime -- INT, BPV, RD, RST, adc_clk
+```
+
+## Results
+
+Figures from `signoff run signoff/sakmix.toml` on the transistor schematic of these sources (no layout is drawn yet), at the corners tt, ss_cold, ss_hot and ff_cold. The worst corner is named. Rows that are not met or not built are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.4 dB | tt | met, schematic |
+| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 20.5 dB | ss_hot | met, schematic |
+| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 20.5 dB | ss_hot | met, schematic |
+| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 0.46 dB | tt | met, schematic |
+| Analog power, 2.4 GHz LO | at most 15 mW | 9.2 mW | tt | met, schematic |
+| Bias loop phase margin | at least 45 deg | 88 deg | ff_cold | met, schematic |
+| Bias settling after the supply ramp | at most 20 us | 5.0 us | ss_cold | met, schematic |
+| Divider ratio after the supply ramp | 3.95 to 4.05 | 4.000 | all | met, schematic |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | RTL | met |
+| DSB noise figure, estimate from .noise and kT/C (stretch) | at most 12 dB | 6.9 dB | ss_hot | met, schematic estimate |
+| Model agreement, alias, IIP3, closed form, rotation spur | see the specification | | | not built (model) |
+| Sequencer power, slack and routing | see the specification | | | not built (flow) |
+
+## Use
+
+```
+make conversion     # both ranges at the typical corner, through signoff sim
+make test           # tests of the measurement code and the sequencer
+```
+
+`make conversion CORNER=ss_cold` runs another corner. `make signoff` runs the whole sign-off.
+
+The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, where each open row gives its reason.
+
+It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file, and the top cell sakmix.spice |
+| rtl/ | the rotation sequencer and its co-simulation top |
+| benches/ | ngspice decks and the conversion-gain measurement |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
+| tests/ | tests of the measurement code, the sequencer testbench, test inputs in cases/ |
+| doc/ | datasheet, design review, design notes |
