@@ -28,7 +28,7 @@ bus drives a PMOS source follower in its own n-well.
 
 The LO buffer makes two overlapping phases and AC-couples them onto the switch
 gates at a level that tracks the switch threshold (0.72 to 0.82 V over
-corners). A TSPC divider derives the sequencer clock from the LO (fLO/4).
+corners, from ``signoff sim`` of ``benches/lo.sp`` on the schematic). A TSPC divider derives the sequencer clock from the LO (fLO/4).
 The sequencer names the next capacitor one clock cycle ahead, and the
 retiming block registers it and makes the INT, BPV, RD and RST controls of
 each capacitor and adc_clk, so every window is exactly N LO periods.
@@ -48,8 +48,8 @@ rf_in      input      RF from a 50 ohm source, terminated on chip
 lo_in      input      LO, CMOS square wave at 2.4 or 1.2 GHz
 ibias      input      50 uA into the pin
 vcm        input      sampler common mode, 0.35 V, decoupled on chip by
-                      20 pF; it also feeds the read return divider (about
-                      30 uA)
+                      20 pF; it also feeds the read return divider
+                      (about 30 uA by the divider's resistance)
 range_hi   input      1 selects 2.4 GHz and N = 8, 0 selects 1.2 GHz and
                       N = 4; changed only in reset
 rst_n      input      reset, active low
@@ -65,10 +65,10 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/sakmix.toml`` on the
-schematic of these sources. The tone sits 1/32 of the output rate above the LO,
-the source has a 10 mV EMF behind 50 ohm (about 3.5 mV at the port), and the gain is the differential output at
-the adc_clk instants over the RF port voltage, fitted over 32 samples after 16
-of settling.
+schematic of these sources. The tone sits 1/32 of the output rate above the
+LO, and the source has a 10 mV EMF behind 50 ohm (about 3.5 mV at the port).
+The gain is the differential output at the adc_clk instants over the RF port
+voltage, fitted over 32 samples after 16 of settling.
 
 ==========  ========  ========  ========  ========  =========================
 Figure      tt        ss_cold   ss_hot    ff_cold   Limit
