@@ -139,42 +139,51 @@ proc mos_geometry {name cell} {
 
 proc mos_cell {name cell model} {
     set g [mos_geometry $name $cell]
-    return [device_cell $model [list w [dict get $g finger] l [dict get $g l] nf [dict get $g nf] conn_gates 1]]
+    return [device_cell $model [list w [dict get $g finger] l [dict get $g l] nf [dict get $g nf] conn_gates 1 viasrc 0 viadrn 0]]
 }
 
 # A multi-finger nmos centred at (x, y): even diffusion strips tie to the upper strap and odd ones to the lower,
 # or the other way round with upper odd. Returns the strap x range.
+# Each strip gets metal2 only under its own strap, which halves the drain to source coupling of full strips.
+set strap_gap 0.45
+
 proc mos {name cell x y upper} {
     set g [mos_geometry $name $cell]
     place [mos_cell $name $cell sg13_lv_nmos] $x $y
     set nf [dict get $g nf]
     set pitch [dict get $g pitch]
     set reach [expr {[dict get $g finger] / 2.0 - 0.135}]
+    set gap $::strap_gap
     for {set k 0} {$k <= $nf} {incr k} {
         set strip [expr {$x + ($k - $nf / 2.0) * $pitch}]
         set odd [expr {$k % 2}]
-        # the strip itself is the metal2 enclosure
         if {($odd && $upper eq "odd") || (!$odd && $upper eq "even")} {
-            rect via2 [expr {$strip - 0.1}] [expr {$y + 0.2}] [expr {$strip + 0.1}] [expr {$y + $reach - 0.06}]
+            set low [expr {$y + $gap}]
+            set high [expr {$y + $reach}]
         } else {
-            rect via2 [expr {$strip - 0.1}] [expr {$y - $reach + 0.06}] [expr {$strip + 0.1}] [expr {$y - 0.2}]
+            set low [expr {$y - $reach}]
+            set high [expr {$y - $gap}]
+        }
+        rect metal2 [expr {$strip - 0.1}] $low [expr {$strip + 0.1}] $high
+        foreach cut {via1 via2} {
+            rect $cut [expr {$strip - 0.1}] [expr {$low + 0.06}] [expr {$strip + 0.1}] [expr {$high - 0.06}]
         }
     }
     set left [expr {$x - $nf * $pitch / 2.0 - 0.16}]
     set right [expr {$x + $nf * $pitch / 2.0 + 0.16}]
-    rect metal3 $left [expr {$y + 0.14}] $right [expr {$y + $reach}]
-    rect metal3 $left [expr {$y - $reach}] $right [expr {$y - 0.14}]
+    rect metal3 $left [expr {$y + $gap}] $right [expr {$y + $reach}]
+    rect metal3 $left [expr {$y - $reach}] $right [expr {$y - $gap}]
     return [list $left $right]
 }
 
 # metal4 from a device strap to a horizontal metal3 line, with via3 at both ends
 proc strap_to_line {x1 x2 y strap reach line_low line_high} {
     if {$strap eq "upper"} {
-        set from_low [expr {$y + 0.14}]
+        set from_low [expr {$y + $::strap_gap}]
         set from_high [expr {$y + $reach}]
     } else {
         set from_low [expr {$y - $reach}]
-        set from_high [expr {$y - 0.14}]
+        set from_high [expr {$y - $::strap_gap}]
     }
     rect metal4 $x1 [expr {min($from_low, $line_low)}] $x2 [expr {max($from_high, $line_high)}]
     via 3 $x1 $from_low $x2 $from_high
@@ -444,15 +453,15 @@ proc draw_path {suffix} {
         set xb [lindex $plate_bottom end-1]
         set tab [bottom_tab [expr {$xa - 0.3}] [expr {$xb + 0.3}] $r1_top 1]
         foreach {x1 x2 reach} $plate_bottom {
-            m4_run $x1 $x2 $tab [list [expr {$lower_row - $reach}] [expr {$lower_row - 0.14}]]
-            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - 0.14}]
+            m4_run $x1 $x2 $tab [list [expr {$lower_row - $reach}] [expr {$lower_row - $::strap_gap}]]
+            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - $::strap_gap}]
         }
         set xa [lindex $plate_top 0]
         set xb [lindex $plate_top end-1]
         set island [top_tab [expr {$xa - 0.5}] [expr {$xb + 0.5}] $r1_top 1]
         foreach {x1 x2 reach} $plate_top {
-            m4_run $x1 $x2 $island [list [expr {$lower_row - $reach}] [expr {$lower_row - 0.14}]]
-            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - 0.14}]
+            m4_run $x1 $x2 $island [list [expr {$lower_row - $reach}] [expr {$lower_row - $::strap_gap}]]
+            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - $::strap_gap}]
         }
         if {$c == 0 && $suffix eq "p"} {
             # the lower half's bottom plate of slice xs0p, read by the read-leak bench
@@ -501,15 +510,15 @@ proc draw_path {suffix} {
         via 3 $link_left [line_low link$k] $link_right [line_high link$k]
         dict set link_upper $k [list $link_left $link_right]
         foreach {x1 x2} [lrange $plate_bottom 2 end] {
-            m4_run $x1 $x2 $tab [list [expr {$upper_row + 0.14}] [expr {$upper_row + $reach}]]
-            via 3 $x1 [expr {$upper_row + 0.14}] $x2 [expr {$upper_row + $reach}]
+            m4_run $x1 $x2 $tab [list [expr {$upper_row + $::strap_gap}] [expr {$upper_row + $reach}]]
+            via 3 $x1 [expr {$upper_row + $::strap_gap}] $x2 [expr {$upper_row + $reach}]
         }
         set xa [lindex $plate_top 0]
         set xb [lindex $plate_top end-1]
         set island [top_tab [expr {$xa - 0.5}] [expr {$xb + 0.5}] $upper_tab -1]
         foreach {x1 x2 reach} $plate_top {
-            m4_run $x1 $x2 $island [list [expr {$upper_row + 0.14}] [expr {$upper_row + $reach}]]
-            via 3 $x1 [expr {$upper_row + 0.14}] $x2 [expr {$upper_row + $reach}]
+            m4_run $x1 $x2 $island [list [expr {$upper_row + $::strap_gap}] [expr {$upper_row + $reach}]]
+            via 3 $x1 [expr {$upper_row + $::strap_gap}] $x2 [expr {$upper_row + $reach}]
         }
     }
 
@@ -585,19 +594,25 @@ foreach {sign name gate_port} {1 XLOP 2 -1 XLON 3} {
     set lo_right $x2
     # source to the history capacitor above, through its top plate
     set island [top_tab [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $ch_bottom -1]
-    m4_run $x1 $x2 $island [list [expr {$lo_y + 0.14}] [expr {$lo_y + $lo_reach}]]
-    via 3 $x1 [expr {$lo_y + 0.14}] $x2 [expr {$lo_y + $lo_reach}]
+    m4_run $x1 $x2 $island [list [expr {$lo_y + $strap_gap}] [expr {$lo_y + $lo_reach}]]
+    via 3 $x1 [expr {$lo_y + $strap_gap}] $x2 [expr {$lo_y + $lo_reach}]
     # gate to the cell's left edge
     set bar [expr {$lo_y + [dict get $lo finger] / 2.0 + 0.115}]
     set first_strip [expr {$lo_x - [dict get $lo nf] * [dict get $lo pitch] / 2.0}]
     rect metal2 0 $bar [expr {2 * $lo_x - $first_strip}] [expr {$bar + 0.21}]
     label_net [string tolower [string range $name 1 end]] metal2 0 $bar 1.2 [expr {$bar + 0.5}] $gate_port
-    via 3 $x1 [expr {$lo_y - $lo_reach}] $x2 [expr {$lo_y - 0.14}]
+    via 3 $x1 [expr {$lo_y - $lo_reach}] $x2 [expr {$lo_y - $strap_gap}]
 }
 set side 1
-set xp_top [expr {$lo_y - 0.14}]
-rect metal4 $lo_left [expr {-$xp_top}] $lo_right $xp_top
-label_net xp metal4 $lo_left -0.5 [expr {$lo_left + 1.0}] 0.5 1
+# x' joins the two drain straps through a narrow bridge over the gate bars
+foreach sign {1 -1} {
+    set side $sign
+    rect metal4 $lo_left [expr {$lo_y - $lo_reach}] $lo_right [expr {$lo_y - $strap_gap}]
+}
+set side 1
+set xp_top [expr {$lo_y - $lo_reach}]
+rect metal4 [expr {$lo_right - 1.0}] [expr {-$xp_top}] $lo_right $xp_top
+label_net xp metal4 [expr {$lo_right - 1.0}] -0.5 $lo_right 0.5 1
 
 # leak-match capacitor, top plate on x'
 set clr_half [plate_half XCLR $core w]
@@ -618,8 +633,8 @@ set mlr_x [expr {$clr_right + 2.6 + 0.5 + [dict get $mlr halfwidth]}]
 lassign [mos XMLR $core $mlr_x 0 odd] x1 x2
 rect metal5 [expr {$clr_right - 0.5}] 0 [expr {$clr_right + 2.6}] 2.6
 via 4 [expr {$clr_right + 0.4}] 0.3 [expr {$clr_right + 2.4}] 2.3
-rect metal4 [expr {$clr_right + 0.4}] 0.14 $x2 $mlr_reach
-via 3 $x1 0.14 $x2 $mlr_reach
+rect metal4 [expr {$clr_right + 0.4}] $strap_gap $x2 $mlr_reach
+via 3 $x1 $strap_gap $x2 $mlr_reach
 
 # vss line along the centre row
 set vss_y -24.5
@@ -627,8 +642,8 @@ set centre_vss [list [expr {$vss_y - 0.5}] [expr {$vss_y + 0.5}]]
 lassign [channel_x vss] v1 v2
 rect metal3 0.4 [lindex $centre_vss 0] $v2 [lindex $centre_vss 1]
 via 3 $v1 [lindex $centre_vss 0] $v2 [lindex $centre_vss 1]
-m4_run $x1 $x2 [list [expr {-$mlr_reach}] -0.14] $centre_vss
-via 3 $x1 [expr {-$mlr_reach}] $x2 -0.14
+m4_run $x1 $x2 [list [expr {-$mlr_reach}] [expr {-$strap_gap}]] $centre_vss
+via 3 $x1 [expr {-$mlr_reach}] $x2 [expr {-$strap_gap}]
 via 3 $x1 [lindex $centre_vss 0] $x2 [lindex $centre_vss 1]
 
 # range inverter: nmos below, pmos above in its own well
