@@ -145,7 +145,7 @@ proc mos_cell {name cell model} {
 # A multi-finger nmos centred at (x, y): even diffusion strips tie to the upper strap and odd ones to the lower,
 # or the other way round with upper odd. Returns the strap x range.
 # Each strip gets metal2 only under its own strap, which halves the drain to source coupling of full strips.
-set strap_gap 0.45
+set strap_gap 0.8
 
 proc mos {name cell x y upper} {
     set g [mos_geometry $name $cell]
@@ -164,7 +164,12 @@ proc mos {name cell x y upper} {
             set low [expr {$y - $reach}]
             set high [expr {$y - $gap}]
         }
-        rect metal2 [expr {$strip - 0.1}] $low [expr {$strip + 0.1}] $high
+        # at least 0.75 um of strip keeps the metal2 area legal
+        if {$low > $y} {
+            rect metal2 [expr {$strip - 0.1}] [expr {min($low, $high - 0.75)}] [expr {$strip + 0.1}] $high
+        } else {
+            rect metal2 [expr {$strip - 0.1}] $low [expr {$strip + 0.1}] [expr {max($high, $low + 0.75)}]
+        }
         foreach cut {via1 via2} {
             rect $cut [expr {$strip - 0.1}] [expr {$low + 0.06}] [expr {$strip + 0.1}] [expr {$high - 0.06}]
         }
@@ -601,39 +606,33 @@ foreach {sign name gate_port} {1 XLOP 2 -1 XLON 3} {
     set first_strip [expr {$lo_x - [dict get $lo nf] * [dict get $lo pitch] / 2.0}]
     rect metal2 0 $bar [expr {2 * $lo_x - $first_strip}] [expr {$bar + 0.21}]
     label_net [string tolower [string range $name 1 end]] metal2 0 $bar 1.2 [expr {$bar + 0.5}] $gate_port
-    via 3 $x1 [expr {$lo_y - $lo_reach}] $x2 [expr {$lo_y - $strap_gap}]
 }
 set side 1
-# x' joins the two drain straps through a narrow bridge over the gate bars
-foreach sign {1 -1} {
-    set side $sign
-    rect metal4 $lo_left [expr {$lo_y - $lo_reach}] $lo_right [expr {$lo_y - $strap_gap}]
-}
-set side 1
-set xp_top [expr {$lo_y - $lo_reach}]
-rect metal4 [expr {$lo_right - 1.0}] [expr {-$xp_top}] $lo_right $xp_top
-label_net xp metal4 [expr {$lo_right - 1.0}] -0.5 $lo_right 0.5 1
+# x' joins the two drain straps through a narrow metal3 bridge over the gate bars
+set xp_top [expr {$lo_y - $strap_gap}]
+rect metal3 [expr {$lo_right - 1.0}] [expr {-$xp_top}] $lo_right $xp_top
+label_net xp metal3 [expr {$lo_right - 1.0}] -0.5 $lo_right 0.5 1
 
 # leak-match capacitor, top plate on x'
 set clr_half [plate_half XCLR $core w]
 set island_left [expr {$lo_right - 0.2}]
 set island_right [expr {$island_left + 1.8}]
-rect metal4 $lo_right -1.0 $island_right 1.0
-stack 4 6 $island_left -1.0 $island_right 1.0
+rect metal3 $lo_right -0.5 $island_right 0.5
+stack 3 6 $island_left -1.0 $island_right 1.0
 set clr_left [expr {$island_right + 0.9}]
 set clr_x [expr {$clr_left + $clr_half}]
 place [cap_cell XCLR $core] $clr_x 0
-rect metal6 [expr {$island_left - 0.35}] -1.5 [expr {$clr_left + 3.0}] 1.5
+rect metal6 [expr {$island_left - 0.35}] -1.35 [expr {$clr_left + 1.6}] 1.35
 
 # leak-match switch, drain on the bottom plate
 set mlr [mos_geometry XMLR $core]
 set mlr_reach [expr {[dict get $mlr finger] / 2.0 - 0.135}]
 set clr_right [expr {$clr_x + $clr_half}]
-set mlr_x [expr {$clr_right + 2.6 + 0.5 + [dict get $mlr halfwidth]}]
+# the bottom plate reaches over the switch's drain strap and drops straight onto it
+set mlr_x [expr {$clr_right + 0.8 + [dict get $mlr halfwidth]}]
 lassign [mos XMLR $core $mlr_x 0 odd] x1 x2
-rect metal5 [expr {$clr_right - 0.5}] 0 [expr {$clr_right + 2.6}] 2.6
-via 4 [expr {$clr_right + 0.4}] 0.3 [expr {$clr_right + 2.4}] 2.3
-rect metal4 [expr {$clr_right + 0.4}] $strap_gap $x2 $mlr_reach
+rect metal5 [expr {$clr_right - 0.5}] 0 [expr {$x2 + 0.1}] [expr {$mlr_reach + 0.1}]
+via 4 $x1 $strap_gap $x2 $mlr_reach
 via 3 $x1 $strap_gap $x2 $mlr_reach
 
 # vss line along the centre row
