@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all cosim test conversion signoff layout clean
 
-all: cosim
+all: cosim layout
 
 cosim: build/cosim/sakmix_seq_cosim.so
 
@@ -18,7 +18,7 @@ conversion: cosim
 	$(SIGNOFF) sim signoff/sakmix.toml conversion --corner $(CORNER)
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 # the sign-off schematic of the drawn core leaves out the estimated wire and plate loads (the C lines)
 layout: build/layout/sakmix_core.gds build/layout/sakmix_core.spice
@@ -26,7 +26,8 @@ layout: build/layout/sakmix_core.gds build/layout/sakmix_core.spice
 build/layout/sakmix_core.gds: layout/sakmix_core.tcl layout/extblock.py spice/sakmix_core.spice
 	mkdir -p build/layout
 	cd build/layout && rm -f drawn.gds && SAKMIX_SPICE=../../spice/sakmix_core.spice SAKMIX_GDS=drawn.gds \
-		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sakmix_core.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sakmix_core.tcl > magic.log 2>&1 < /dev/null; \
+		test -s drawn.gds || { tail -20 magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/drawn.gds $@
 
 build/layout/sakmix_core.spice: spice/sakmix_core.spice

@@ -303,8 +303,8 @@ set bank_left [expr {$end_width + $gap}]
 proc column_left {c} {
     return [expr {$::bank_left + $c * $::column_pitch}]
 }
-set bank_right [expr {[column_left 4] - $gap + $column_pitch - $cr_width}]
-set right_end [expr {$bank_right + $gap}]
+# both end columns stand one gap from the bank, so that every half sees the same neighbour
+set right_end [expr {[column_left 3] + $cr_width + $gap}]
 set channel_left [expr {$right_end + $end_width + 3.0}]
 
 proc line_low {name} {return [lindex [dict get $::lines $name] 0]}

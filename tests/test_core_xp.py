@@ -1,0 +1,47 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "core_xp.sp"
+STANDINS = ROOT / "tests" / "cases" / "core_xp_standins.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run_deck(tmp_path, cell, standins=STANDINS):
+    """benches/core_xp.sp with a stand-in in place of the core, as signoff would supply the cell: (return code, cp_ff or None)."""
+    text = DECK.read_text()
+    text = text.replace(".include spice/sakmix_core.spice", f".include {standins}\n.param vdd=1.2")
+    text = re.sub(r"\bsakmix_core$", cell, text, flags=re.M)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    found = re.search(r"^cp_ff\s*=\s*(\S+)", done.stdout, re.M)
+    return done.returncode, float(found[1]) if found else None
+
+
+def test_known_load_reads_its_capacitance(tmp_path):
+    code, value = run_deck(tmp_path, "core_known")
+    assert code == 0
+    assert value == pytest.approx(50.0, rel=0.01)
+
+
+def test_double_load_reads_double(tmp_path):
+    code, value = run_deck(tmp_path, "core_double")
+    assert code == 0
+    assert value == pytest.approx(100.0, rel=0.01)
+
+
+def test_conductance_reads_no_capacitance(tmp_path):
+    code, value = run_deck(tmp_path, "core_resistive")
+    assert code == 0
+    assert abs(value) < 0.5
+
+
+def test_missing_core_gives_no_figure(tmp_path):
+    code, value = run_deck(tmp_path, "core_absent")
+    assert value is None or code != 0
