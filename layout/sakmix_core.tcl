@@ -1,5 +1,4 @@
-# Draws sakmix_core into build/layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/sakmix_core.tcl
-# Every device size is read from the schematic named by SAKMIX_SPICE when the script runs.
+# every device size comes from the schematic in SAKMIX_SPICE, so a new size needs a rerun, not an edit
 
 set spice_file $env(SAKMIX_SPICE)
 set gds_file $env(SAKMIX_GDS)
@@ -37,13 +36,18 @@ proc read_subckts {path} {
     return $cells
 }
 
+# lengths in um, areas in um2, counts as they are
 proc spice_um {value} {
     if {[regexp -nocase {^([-0-9.e+]+)(u|n|p)?$} $value -> number unit]} {
         switch -nocase -- $unit {
+            u {return $number}
             n {return [expr {$number * 1e-3}]}
             p {return [expr {$number * 1e-6}]}
-            default {return $number}
         }
+        if {$number != 0 && abs($number) < 1e-3} {
+            return [expr {$number * 1e6}]
+        }
+        return $number
     }
     return $value
 }
@@ -142,9 +146,8 @@ proc mos_cell {name cell model} {
     return [device_cell $model [list w [dict get $g finger] l [dict get $g l] nf [dict get $g nf] conn_gates 1 viasrc 0 viadrn 0]]
 }
 
-# A multi-finger nmos centred at (x, y): even diffusion strips tie to the upper strap and odd ones to the lower,
-# or the other way round with upper odd. Returns the strap x range.
-# Each strip gets metal2 only under its own strap, which halves the drain to source coupling of full strips.
+# nmos centred at (x, y) with two metal3 straps, returning their x range; upper names the strips under the upper strap.
+# Each strip carries metal2 only under its own strap, because full-height strips doubled the drain to source coupling.
 set strap_gap 0.8
 
 proc mos {name cell x y upper} {
@@ -212,9 +215,15 @@ proc gate_to_line {x y finger gate_side line_low line_high} {
     via 2 [expr {$x - 0.3}] [expr {$line_mid - 0.16}] [expr {$x + 0.3}] [expr {$line_mid + 0.16}]
 }
 
+# tap diffusion with its contacts 0.07 inside, which Magic's contact grid does not keep by itself
+proc tap_strip {type x1 y1 x2 y2} {
+    rect ${type}diff $x1 $y1 $x2 $y2
+    rect ${type}diffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
 proc ptap_strip {x1 y1 x2 y2} {
-    rect ptapc $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    tap_strip ptap $x1 $y1 $x2 $y2
 }
 
 proc cap_cell {name cell} {
@@ -279,7 +288,10 @@ set bus_lines {
 }
 
 # centre row: lo switches on the centre line, vrd decoupling and the return divider
-set centre_half [expr {max($rd_height / 2.0, 12.0) + 1.5}]
+set lo_half [expr {2 * [dict get [mos_geometry XLOP $core] halfheight] + 1.8}]
+set clr_half [plate_half XCLR $core w]
+set res_l [size $core XRRT l]
+set centre_half [expr {max($rd_height / 2.0, $res_l + 4.0, $lo_half + 2.0, $clr_half + 2.0) + 1.5}]
 set r1_top [expr {$centre_half + 1.5 + max($ch_height, $cr_height)}]
 set lower_tab $r1_top
 set lower_tap [expr {$lower_tab + $tab_zone + 0.3}]
@@ -353,6 +365,17 @@ proc m4_run {x1 x2 range1 range2} {
     rect metal4 $x1 [expr {min([lindex $range1 0], [lindex $range2 0])}] $x2 [expr {max([lindex $range1 1], [lindex $range2 1])}]
 }
 
+# x ranges of the end column's four tabs (y, vss below, vcm, vss above), from its bank-side edge outwards
+proc end_slots {edge dir} {
+    set slots {}
+    foreach start {4.0 14.0 24.0 34.0} width {6.0 4.0 6.0 4.0} {
+        set a [expr {$edge + $dir * $start}]
+        set b [expr {$edge + $dir * ($start + $width)}]
+        lappend slots [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+    return $slots
+}
+
 # one path: side 1 draws the p path above the centre line, side -1 its mirror image
 
 proc draw_path {suffix} {
@@ -386,25 +409,28 @@ proc draw_path {suffix} {
         place [cap_cell $ch $core] [expr {$left + $ch_width / 2.0}] [expr {$r1_top - $ch_height / 2.0}]
         place [cap_cell $dc $core] [expr {$dc_left + $dc_width / 2.0}] [expr {$upper_tab + $dc_height / 2.0}]
 
-        # history cap: top plate to y, bottom plate to vss
-        set x0 [expr {$left + 4.0}]
-        set island [top_tab $x0 [expr {$x0 + 6.0}] $r1_top 1]
-        m4_run [expr {$x0 + 0.5}] [expr {$x0 + 5.5}] $island [list [line_low y] [line_high y]]
-        via 3 [expr {$x0 + 0.5}] [line_low y] [expr {$x0 + 5.5}] [line_high y]
-        set x1 [expr {$left + 14.0}]
-        set tab [bottom_tab $x1 [expr {$x1 + 4.0}] $r1_top 1]
-        m4_run $x1 [expr {$x1 + 4.0}] $tab [list [line_low vss] [line_high vss]]
-        via 3 $x1 [line_low vss] [expr {$x1 + 4.0}] [line_high vss]
-
-        # vcm decoupling: top plate to vcm, bottom plate to vss
-        set x0 [expr {$dc_left + 4.0}]
-        set island [top_tab $x0 [expr {$x0 + 6.0}] $upper_tab -1]
-        m4_run [expr {$x0 + 0.5}] [expr {$x0 + 5.5}] $island [list [line_low vcm] [line_high vcm]]
-        via 3 [expr {$x0 + 0.5}] [line_low vcm] [expr {$x0 + 5.5}] [line_high vcm]
-        set x1 [expr {$dc_left + 14.0}]
-        set tab [bottom_tab $x1 [expr {$x1 + 4.0}] $upper_tab -1]
-        m4_run $x1 [expr {$x1 + 4.0}] $tab [list [line_low vss] [line_high vss]]
-        via 3 $x1 [line_low vss] [expr {$x1 + 4.0}] [line_high vss]
+        # tabs in four slots counted from the bank side, so that no two runs share an x range
+        if {$which == 0} {
+            set slots [end_slots $end_width -1]
+        } else {
+            set slots [end_slots $right_end 1]
+        }
+        lassign [lindex $slots 0] x1 x2
+        set island [top_tab $x1 $x2 $r1_top 1]
+        m4_run [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $island [list [line_low y] [line_high y]]
+        via 3 [expr {$x1 + 0.5}] [line_low y] [expr {$x2 - 0.5}] [line_high y]
+        lassign [lindex $slots 1] x1 x2
+        set tab [bottom_tab $x1 $x2 $r1_top 1]
+        m4_run $x1 $x2 $tab [list [line_low vss] [line_high vss]]
+        via 3 $x1 [line_low vss] $x2 [line_high vss]
+        lassign [lindex $slots 2] x1 x2
+        set island [top_tab $x1 $x2 $upper_tab -1]
+        m4_run [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $island [list [line_low vcm] [line_high vcm]]
+        via 3 [expr {$x1 + 0.5}] [line_low vcm] [expr {$x2 - 0.5}] [line_high vcm]
+        lassign [lindex $slots 3] x1 x2
+        set tab [bottom_tab $x1 $x2 $upper_tab -1]
+        m4_run $x1 $x2 $tab [list [line_low vss] [line_high vss]]
+        via 3 $x1 [line_low vss] $x2 [line_high vss]
     }
 
     # rotating capacitors: slice k's lower half in column k of the lower row, its upper half in column 3-k above
@@ -535,10 +561,10 @@ proc draw_path {suffix} {
     }
 
     # lines of the bus zone
-    set y_left [expr {$end_width - $ch_width + 4.0}]
-    rect metal3 $y_left [line_low y] [expr {$right_end + 10.0}] [line_high y]
+    set y_left [lindex [end_slots $end_width -1] 0 0]
+    rect metal3 $y_left [line_low y] [lindex [end_slots $right_end 1] 0 1] [line_high y]
     foreach name {vcm vss} {
-        line_to_channel $name [expr {$end_width - $dc_width + 4.0}]
+        line_to_channel $name [lindex [end_slots $end_width -1] end 0]
     }
     foreach name {vrd int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rst0 rst1 rst2 rst3 rd0 rd1 rd2 rd3} {
         line_to_channel $name [expr {[column_left 0] + 0.5}]
@@ -614,7 +640,6 @@ rect metal3 [expr {$lo_right - 1.0}] [expr {-$xp_top}] $lo_right $xp_top
 label_net xp metal3 [expr {$lo_right - 1.0}] -0.5 $lo_right 0.5 1
 
 # leak-match capacitor, top plate on x'
-set clr_half [plate_half XCLR $core w]
 set island_left [expr {$lo_right - 0.2}]
 set island_right [expr {$island_left + 1.8}]
 rect metal3 $lo_right -0.5 $island_right 0.5
@@ -636,7 +661,7 @@ via 4 $x1 $strap_gap $x2 $mlr_reach
 via 3 $x1 $strap_gap $x2 $mlr_reach
 
 # vss line along the centre row
-set vss_y -24.5
+set vss_y [expr {2.0 - $centre_half}]
 set centre_vss [list [expr {$vss_y - 0.5}] [expr {$vss_y + 0.5}]]
 lassign [channel_x vss] v1 v2
 rect metal3 0.4 [lindex $centre_vss 0] $v2 [lindex $centre_vss 1]
@@ -679,8 +704,7 @@ rect metal2 [expr {$mlr_x - 0.3}] $mlr_bar [expr {$out_x + 0.4}] [expr {$mlr_bar
 rect metal2 $rail_x [lindex $centre_vss 0] [expr {$rail_x + 0.4}] [expr {$rn_y + 0.2}]
 via 2 $rail_x [lindex $centre_vss 0] [expr {$rail_x + 0.4}] [lindex $centre_vss 1]
 set ntap_y [expr {$rp_y + [dict get $rp halfheight] + 0.6}]
-rect ntapc [expr {$inv_x - 0.6}] $ntap_y [expr {$rail_x + 0.4}] [expr {$ntap_y + 0.36}]
-rect metal1 [expr {$inv_x - 0.65}] [expr {$ntap_y - 0.05}] [expr {$rail_x + 0.4}] [expr {$ntap_y + 0.41}]
+tap_strip ntap [expr {$inv_x - 0.6}] $ntap_y [expr {$rail_x + 0.4}] [expr {$ntap_y + 0.36}]
 rect nwell [expr {$inv_x - 1.6}] [expr {$rp_y - [dict get $rp halfheight] + 0.1}] [expr {$rail_x + 1.0}] [expr {$ntap_y + 0.8}]
 rect metal2 $rail_x [expr {$rp_y - 0.2}] [expr {$rail_x + 0.4}] [expr {$ntap_y + 1.2}]
 via 1 $rail_x [expr {$ntap_y - 0.05}] [expr {$rail_x + 0.4}] [expr {$ntap_y + 0.41}]
@@ -694,8 +718,8 @@ foreach sign {1 -1} {
     ptap_strip 0.4 $tap_y [expr {$sign > 0 ? $lo_right + 0.5 : $tap_right}] [expr {$tap_y + 0.36}]
 }
 set side 1
-ptap_strip 0.4 [expr {-$tap_y}] 0.76 $tap_y
-via 1 $rail_x [expr {-$tap_y - 0.05}] [expr {$rail_x + 0.4}] [expr {-$tap_y + 0.41}]
+ptap_strip 0.4 [expr {-$tap_y - 0.36}] 0.76 [expr {$tap_y + 0.36}]
+via 1 $rail_x [expr {-$tap_y - 0.36}] [expr {$rail_x + 0.4}] [expr {-$tap_y}]
 
 # stack return divider and its decoupling, beside the channel
 set rd_right [expr {$right_end + $end_width}]
@@ -712,7 +736,6 @@ rect metal5 [expr {$rd_left + 1.0}] 4.0 $v2 8.0
 via 4 $v1 4.3 $v2 7.7
 rect metal4 $v1 4.0 $v2 8.0
 
-set res_l [size $core XRRT l]
 set res_x [expr {$rd_left - 6.0}]
 set res_y [expr {$res_l / 2.0 + 1.5}]
 set res_cell [device_cell rppd [list w [size $core XRRT w] l $res_l bar 0 guard 0]]
