@@ -293,8 +293,7 @@ set clr_half [plate_half XCLR $core w]
 set res_l [size $core XRRT l]
 set centre_half [expr {max($rd_height / 2.0, $res_l + 4.0, $lo_half + 2.0, $clr_half + 2.0) + 1.5}]
 set r1_top [expr {$centre_half + 1.5 + max($ch_height, $cr_height)}]
-set lower_tab $r1_top
-set lower_tap [expr {$lower_tab + $tab_zone + 0.3}]
+set lower_tap [expr {$r1_top + $tab_zone + 0.3}]
 set lower_row [expr {$lower_tap + 0.5 + 1.0 + $row_half}]
 set bus_start [expr {$lower_row + $row_half + 1.0}]
 
@@ -309,7 +308,6 @@ set bus_end [expr {$at + 1.0}]
 set upper_row [expr {$bus_end + $row_half}]
 set upper_tap [expr {$upper_row + $row_half + 1.0}]
 set upper_tab [expr {$upper_tap + 0.5 + 0.3 + $tab_zone}]
-set r2_top [expr {$upper_tab + max($dc_height, $cr_height)}]
 
 set bank_left [expr {$end_width + $gap}]
 proc column_left {c} {
@@ -331,7 +329,6 @@ foreach {name width} $channel_lines {
     dict set channel $name [list $at [expr {$at + $width}]]
     set at [expr {$at + $width + 0.8}]
 }
-set cell_right [expr {$at + 1.0}]
 proc channel_x {name} {return [dict get $::channel $name]}
 
 # a metal3 line of the bus zone running into the channel
@@ -379,8 +376,8 @@ proc end_slots {edge dir} {
 # one path: side 1 draws the p path above the centre line, side -1 its mirror image
 
 proc draw_path {suffix} {
-    global slice core lines row_half lower_row upper_row lower_tab upper_tab lower_tap upper_tap r1_top r2_top
-    global cr_width cr_height ch_width ch_height dc_width dc_height end_width bank_left right_end gap device_gap link_width
+    global slice core row_half lower_row upper_row upper_tab lower_tap upper_tap r1_top cr_width cr_height ch_width
+    global ch_height dc_width dc_height end_width right_end device_gap link_width
 
     set y_net y$suffix
     set slice_names {}
@@ -621,7 +618,6 @@ set ch_bottom [expr {$r1_top - $ch_height}]
 foreach {sign name gate_port} {1 XLOP 2 -1 XLON 3} {
     set side $sign
     lassign [mos $name $core $lo_x $lo_y even] x1 x2
-    set lo_left $x1
     set lo_right $x2
     # source to the history capacitor above, through its top plate
     set island [top_tab [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $ch_bottom -1]
