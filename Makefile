@@ -2,7 +2,9 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim test conversion signoff layout clean
+.PHONY: all cosim test conversion alias signoff layout clean
+
+CORNERS = tt,ss_cold,ss_hot,ff_cold
 
 all: cosim layout
 
@@ -20,8 +22,7 @@ conversion: cosim
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-# the sign-off schematic of the drawn core leaves out the estimated wire and plate loads (the C lines)
-layout: build/layout/sakmix_core.gds build/layout/sakmix_core.spice
+layout: build/layout/sakmix_core.gds
 
 build/layout/sakmix_core.gds: layout/sakmix_core.tcl layout/extblock.py spice/sakmix_core.spice
 	mkdir -p build/layout
@@ -30,9 +31,9 @@ build/layout/sakmix_core.gds: layout/sakmix_core.tcl layout/extblock.py spice/sa
 		test -s drawn.gds || { tail -20 magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/drawn.gds $@
 
-build/layout/sakmix_core.spice: spice/sakmix_core.spice
-	mkdir -p build/layout
-	grep -v '^[Cc]' $< > $@
+# alias rejection on transistors at every corner, recorded in doc/records/alias.txt
+alias: cosim
+	sh benches/record.sh alias alias $(CORNERS)
 
 signoff: cosim
 	$(SIGNOFF) run signoff/sakmix.toml

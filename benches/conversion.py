@@ -1,4 +1,4 @@
-"""Conversion gain of the whole mixer in both ranges, from transistor-level transients."""
+"""Conversion gain, alias rejection and output hold time of the whole mixer in both ranges, from transistor-level transients."""
 
 import concurrent.futures
 import os
@@ -12,12 +12,16 @@ import gainfit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RANGES = {"high": (2.4e9, 8, 1), "low": (1.2e9, 4, 0)}
+# the alias tone sits one output rate above the wanted one and folds onto the same output frequency
+RUNS = {"high": ("high", 0), "low": ("low", 0), "alias_high": ("high", 1), "alias_low": ("low", 1)}
 # ngspice reports these and carries on, so the run would look complete
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|cannot open|failed to load|"
                       r"unable to find definition|could not find|no such (vector|file)", re.I)
 SETTLE, RECORD = 16, 32
 RELEASE_NS = 10.0
 PORT_EMF = 10e-3
+# the output counts as held until it has moved by this share of the record's largest sample
+HOLD_SHARE = 1e-3
 
 
 def environment(name):
@@ -27,13 +31,21 @@ def environment(name):
     return value
 
 
-def deck(name, header, netlist, vdd):
+def rf_frequency(run):
+    """RF tone of a run: the LO plus the offset of 1/RECORD of the output rate, plus the output rate for an alias run."""
+    name, folds = RUNS[run]
+    lo_hz, ratio, _ = RANGES[name]
+    return lo_hz + (folds + 1 / RECORD) * lo_hz / ratio
+
+
+def deck(run, header, netlist, vdd):
+    name = RUNS[run][0]
     lo_hz, ratio, range_hi = RANGES[name]
-    rf_hz = lo_hz * (1 + 1 / (ratio * RECORD))
+    rf_hz = rf_frequency(run)
     slot_ns = ratio / lo_hz * 1e9
     stop_ns = RELEASE_NS + (SETTLE + RECORD + 5) * slot_ns
     top = (ROOT / "spice" / "sakmix.spice").read_text().replace("$ROOT", str(ROOT))
-    return f"""* sakmix conversion, {name} range
+    return f"""* sakmix conversion, {run.replace("_", " ")} run
 .include "{header}"
 .include "{netlist}"
 {top}
@@ -63,7 +75,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 2p {stop_ns}n 0 10p
-wrdata {name}.dat v(rf_in) v(out_p) v(out_n) v(adc_clk)
+wrdata {run}.dat v(rf_in) v(out_p) v(out_n) v(adc_clk)
 .endc
 .end
 """
@@ -81,34 +93,48 @@ def simulate(name, folder, header, netlist, vdd):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     failure = first_failure((folder / f"{name}.log").read_text(errors="replace"))
     if failure:
-        raise gainfit.FitError(f"{name} range: ngspice: {failure} (see {folder / name}.log)")
+        raise gainfit.FitError(f"{name} run: ngspice: {failure} (see {folder / name}.log)")
     if done.returncode:
-        raise gainfit.FitError(f"{name} range: ngspice exited with {done.returncode} (see {folder / name}.log)")
+        raise gainfit.FitError(f"{name} run: ngspice exited with {done.returncode} (see {folder / name}.log)")
     return folder / f"{name}.dat"
 
 
-def measure(name, path, vdd):
-    lo_hz, ratio, _ = RANGES[name]
+def released(path):
     waves = gainfit.read_waveforms(path, ["v(rf_in)", "v(out_p)", "v(out_n)", "v(adc_clk)"])
     keep = waves["time"] > RELEASE_NS * 1e-9
-    waves = {key: value[keep] for key, value in waves.items()}
-    gain, phasor = gainfit.conversion_gain(waves, lo_hz * (1 + 1 / (ratio * RECORD)), vdd, SETTLE, RECORD)
-    return gain, phasor
+    return {key: value[keep] for key, value in waves.items()}
 
 
-def main():
+def measure(run, path, vdd):
+    """Gain and output phasor of one run."""
+    return gainfit.conversion_gain(released(path), rf_frequency(run), vdd, SETTLE, RECORD)
+
+
+def main(arguments):
+    """Runs the wanted tones of both ranges, and with 'alias' their alias tones as well."""
+    if arguments not in ([], ["alias"]):
+        print(f"conversion: usage: conversion.py [alias], not {' '.join(arguments)}", file=sys.stderr)
+        return 2
+    runs = list(RUNS) if arguments else list(RANGES)
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = gainfit.number(environment("SIGNOFF_VDD"))
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            files = dict(zip(RANGES, pool.map(lambda name: simulate(name, folder, header, netlist, vdd), RANGES)))
+        with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+            files = dict(zip(runs, pool.map(lambda run: simulate(run, folder, header, netlist, vdd), runs)))
         gains = {}
-        for name, path in files.items():
-            gains[name], phasor = measure(name, path, vdd)
-            print(f"gain_{name}_db = {gains[name]:.4f}")
-            print(f"out_{name}_mv = {abs(phasor) * 1e3:.4f}")
+        for run, path in files.items():
+            gains[run], phasor = measure(run, path, vdd)
+            print(f"gain_{run}_db = {gains[run]:.4f}")
+            print(f"out_{run}_mv = {abs(phasor) * 1e3:.4f}")
+        if arguments:
+            for name in RANGES:
+                print(f"alias_{name}_db = {gainfit.rejection_db(gains[name], gains['alias_' + name]):.4f}")
+            return 0
         print(f"gain_step_db = {gainfit.step_db(gains['high'], gains['low']):.4f}")
+        for name in RANGES:
+            for hold in gainfit.hold_times(released(files[name]), vdd, SETTLE, RECORD, HOLD_SHARE):
+                print(f"hold_ps = {hold * 1e12:.2f}")
     except gainfit.FitError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -116,4 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -107,6 +107,46 @@ def number(text):
     return float(match[1]) * scale.get(match[2], 1)
 
 
+def rejection_db(wanted_db, alias_db):
+    """How far the alias tone's gain lies below the wanted tone's; negative if the alias is the larger."""
+    return wanted_db - alias_db
+
+
+def hold_times(waves, vdd, settle=16, record=32, share=1e-3):
+    """Time from each adc_clk rising edge of the record until out_p - out_n has moved by share of the output tone.
+
+    An output that holds until the next edge gets the whole period.
+    """
+    time = waves["time"]
+    difference = waves["v(out_p)"] - waves["v(out_n)"]
+    instants = rising_edges(time, waves["v(adc_clk)"], vdd / 2)
+    if len(instants) < settle + record + 1:
+        raise FitError(f"only {len(instants)} adc_clk edges, fewer than {settle} of settling and {record + 1} to hold")
+    used = instants[settle:settle + record + 1]
+    amplitude = abs(tone_phasor(numpy.interp(used[:-1], time, difference), 1))
+    if amplitude == 0:
+        raise FitError("the output carries no tone")
+    limit = share * amplitude
+    holds = []
+    for edge, following in zip(used[:-1], used[1:]):
+        start = numpy.interp(edge, time, difference)
+        inside = numpy.nonzero((time > edge) & (time < following))[0]
+        moved = inside[numpy.abs(difference[inside] - start) > limit]
+        if len(moved) == 0:
+            holds.append(following - edge)
+            continue
+        last, first = moved[0] - 1, moved[0]
+        if time[last] <= edge:
+            holds.append(time[first] - edge)
+            continue
+        # interpolate the crossing of the limit between the last held point and the first moved one
+        before = abs(difference[last] - start)
+        after = abs(difference[first] - start)
+        share_of_step = (limit - before) / (after - before)
+        holds.append(time[last] + share_of_step * (time[first] - time[last]) - edge)
+    return numpy.array(holds)
+
+
 def step_db(first, second):
     """Gain step between the ranges, whichever is larger."""
     return abs(first - second)

@@ -24,14 +24,18 @@ op
 let vx = v(xa.x)
 * power counts the 50 uA reference too, since iba draws it from vsup
 let power_mw = -1e3 * vdd * i(vsup)
+print vx power_mw
+
+* saturation margin, vds less vdsat, of each inverter device
 * the margins read device operating points, so they need the schematic netlist
-let hr_p1 = @n.xa.xmp1.nsg13_lv_pmos[vds] - @n.xa.xmp1.nsg13_lv_pmos[vdss]
-let hr_p2 = @n.xa.xmp2.nsg13_lv_pmos[vds] - @n.xa.xmp2.nsg13_lv_pmos[vdss]
-let hr_n1 = @n.xa.xmn1.nsg13_lv_nmos[vds] - @n.xa.xmn1.nsg13_lv_nmos[vdss]
-let hr_n2 = @n.xa.xmn2.nsg13_lv_nmos[vds] - @n.xa.xmn2.nsg13_lv_nmos[vdss]
-let headroom_pmos_mv = 1e3 * min(hr_p1, hr_p2)
-let headroom_nmos_mv = 1e3 * min(hr_n1, hr_n2)
-print vx power_mw headroom_pmos_mv headroom_nmos_mv
+let saturation_margin_mv = 1e3 * (@n.xa.xmp1.nsg13_lv_pmos[vds] - @n.xa.xmp1.nsg13_lv_pmos[vdss])
+print saturation_margin_mv
+let saturation_margin_mv = 1e3 * (@n.xa.xmp2.nsg13_lv_pmos[vds] - @n.xa.xmp2.nsg13_lv_pmos[vdss])
+print saturation_margin_mv
+let saturation_margin_mv = 1e3 * (@n.xa.xmn2.nsg13_lv_nmos[vds] - @n.xa.xmn2.nsg13_lv_nmos[vdss])
+print saturation_margin_mv
+let saturation_margin_mv = 1e3 * (@n.xa.xmn1.nsg13_lv_nmos[vds] - @n.xa.xmn1.nsg13_lv_nmos[vdss])
+print saturation_margin_mv
 
 * rf drive: gain into the held node and match
 ac lin 24 100meg 2.4g

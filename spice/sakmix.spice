@@ -7,6 +7,28 @@ XGM rf_in xp ibias vbn vdd vss sakmix_gm
 XCORE xp lop lon int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 vcm read_p read_n range_hi vdd vss sakmix_core
 XSF read_p read_n out_p out_n vbn vdd vss sakmix_sf
 
+* estimated wires between the blocks
+* lo gates run from the buffer's coupling capacitors to the switches beside X'
+CWLOP lop vss 10f
+CWLON lon vss 10f
+* controls run from the retime drivers across the capacitor bank, about 200 um each
+CWI0 int0 vss 40f
+CWI1 int1 vss 40f
+CWI2 int2 vss 40f
+CWI3 int3 vss 40f
+CWB0 bpv0 vss 40f
+CWB1 bpv1 vss 40f
+CWB2 bpv2 vss 40f
+CWB3 bpv3 vss 40f
+CWD0 rd0 vss 40f
+CWD1 rd1 vss 40f
+CWD2 rd2 vss 40f
+CWD3 rd3 vss 40f
+CWR0 rst0 vss 40f
+CWR1 rst1 vss 40f
+CWR2 rst2 vss 40f
+CWR3 rst3 vss 40f
+
 * lo and clocks
 XLO lo_in lop lon lo_clk vbn vdd vss sakmix_lobuf
 XDIV lo_clk clk vdd vss sakmix_div4

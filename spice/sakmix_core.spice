@@ -6,25 +6,21 @@
 * 18u stays near 80 ohm at ss_hot with the gate at 0.75 V + vdd/2 and Y at 0.35 V
 XLOP xp lop yp vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
 XLON xp lon yn vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
-CWXP xp vss 10f
 
 * low-range leak match
 * at 1.2 GHz this capacitor carries about as much charge between the paths as Cp does at 2.4 GHz, so both ranges leak alike
 * it is about 30 % above Cp, which also makes up for the transconductor's roll-off from 1.2 to 2.4 GHz
-* its bottom plate faces the switch, where the plate parasitic adds only in series when the switch is off
-XCLR xp xl cap_cmim w=18.5u l=18.5u
-CPXL xl vss 3f
+* its bottom plate faces the switch, where its plate parasitic adds only in series when the switch is off
+XCLR xp xl cap_cmim w=10u l=10u
 XMLR xl range_lo vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
 XMRN range_lo range_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMRP range_lo range_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * history capacitors, 11.2 pF each
-XCHP1 yp vss cap_cmim w=61u l=61u
-XCHP2 yp vss cap_cmim w=61u l=61u
-XCHN1 yn vss cap_cmim w=61u l=61u
-XCHN2 yn vss cap_cmim w=61u l=61u
-CWYP yp vss 20f
-CWYN yn vss 20f
+XCHP1 yp vss cap_cmim w=73u l=73u
+XCHP2 yp vss cap_cmim w=73u l=73u
+XCHN1 yn vss cap_cmim w=73u l=73u
+XCHN2 yn vss cap_cmim w=73u l=73u
 
 * rotating capacitors
 XS0P yp read_p int0 bpv0 rd0 rst0 vcm vrd vss sakmix_core_slice
@@ -35,8 +31,6 @@ XS0N yn read_n int0 bpv0 rd0 rst0 vcm vrd vss sakmix_core_slice
 XS1N yn read_n int1 bpv1 rd1 rst1 vcm vrd vss sakmix_core_slice
 XS2N yn read_n int2 bpv2 rd2 rst2 vcm vrd vss sakmix_core_slice
 XS3N yn read_n int3 bpv3 rd3 rst3 vcm vrd vss sakmix_core_slice
-CWRP read_p vss 30f
-CWRN read_n vss 30f
 
 * stack return
 * the stack returns to about 0.15 V rather than vss, so that a -0.2 V sample never lifts an off switch's Vgs above zero
@@ -56,9 +50,6 @@ XCVCM4 vcm vss cap_cmim w=57.7u l=57.7u
 .subckt sakmix_core_slice y bus int bpv rd rst vcm vrd vss
 XCA ta ba cap_cmim w=51.5u l=51.5u
 XCB tb bb cap_cmim w=51.5u l=51.5u
-* bottom plates on metal5 over substrate
-CPA ba vss 30f
-CPB bb vss 30f
 
 * integrate
 * int and bpv in series set the charging time of each half, 2 x 170 ohm x 4 pF

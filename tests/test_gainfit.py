@@ -20,7 +20,8 @@ def mixer_waves(port=5e-3, gain=10.0, phase=0.3, swap_lo=False, swap_outputs=Fal
     """An ideal charge-sampling mixer: each slot integrates rf times the LO sign, and the output holds it."""
     time = numpy.arange(0, 60 * SLOT, STEP)
     rf = port * numpy.cos(2 * math.pi * RF_HZ * time + phase)
-    lo = numpy.where(numpy.sin(2 * math.pi * LO_HZ * time) >= 0, 1.0, -1.0) * (-1 if swap_lo else 1)
+    # the half-step shift keeps every LO edge off a sample, where the sign of sin() would be rounding noise
+    lo = numpy.where((time * LO_HZ + 1 / 128) % 1.0 < 0.5, 1.0, -1.0) * (-1 if swap_lo else 1)
     slot = (time // SLOT).astype(int)
     sums = numpy.bincount(slot, weights=rf * lo) * STEP / SLOT * (math.pi / 2) * gain * scale
     # a slot's result appears a quarter slot into the next one, as a stacked read does
@@ -47,13 +48,13 @@ def test_known_tone_returns_its_gain():
     assert math.atan2(phasor.imag, phasor.real) == pytest.approx(1.1, abs=1e-9)
 
 
-def tone_waves(port=5e-3, output=40e-3, phase=0.7):
+def tone_waves(port=5e-3, output=40e-3, phase=0.7, rf_hz=RF_HZ, invert_clock=False):
     """A held IF tone of known amplitude at the slot rate, and the RF tone at the port."""
     time = numpy.arange(0, 60 * SLOT, STEP)
     shown = numpy.floor((time - SLOT / 4) / SLOT)
     held = output * numpy.cos(2 * math.pi * shown / 32 + phase)
-    adc = numpy.where((time % SLOT) < SLOT / 2, VDD, 0.0)
-    rf = port * numpy.cos(2 * math.pi * RF_HZ * time)
+    adc = numpy.where(((time % SLOT) < SLOT / 2) != invert_clock, VDD, 0.0)
+    rf = port * numpy.cos(2 * math.pi * rf_hz * time)
     return {"time": time, "v(rf_in)": rf, "v(out_p)": 0.6 + held / 2, "v(out_n)": 0.6 - held / 2, "v(adc_clk)": adc}
 
 
@@ -86,6 +87,58 @@ def test_swapped_output_pair_flips_the_output():
     _, swapped = gainfit.conversion_gain(mixer_waves(swap_outputs=True), RF_HZ, VDD)
     assert swapped == pytest.approx(-plain, rel=1e-6)
     assert abs(plain + swapped) < 1e-3 * abs(plain)
+
+
+ALIAS_HZ = RF_HZ + LO_HZ / RATIO
+
+
+def test_known_alias_rejection_is_returned():
+    wanted, _ = gainfit.conversion_gain(tone_waves(output=40e-3), RF_HZ, VDD)
+    alias, _ = gainfit.conversion_gain(tone_waves(output=40e-3 * 10 ** (-26.3 / 20), rf_hz=ALIAS_HZ, phase=2.0), ALIAS_HZ, VDD)
+    assert gainfit.rejection_db(wanted, alias) == pytest.approx(26.3, abs=0.05)
+
+
+def test_swapped_alias_and_wanted_runs_give_a_negative_rejection():
+    wanted, _ = gainfit.conversion_gain(tone_waves(output=40e-3), RF_HZ, VDD)
+    alias, _ = gainfit.conversion_gain(tone_waves(output=40e-3 * 10 ** (-26.3 / 20), rf_hz=ALIAS_HZ), ALIAS_HZ, VDD)
+    assert gainfit.rejection_db(alias, wanted) == pytest.approx(-26.3, abs=0.05)
+
+
+def test_hold_time_of_a_known_hand_over():
+    # tone_waves moves the output a quarter slot after each rising edge of adc_clk
+    holds = gainfit.hold_times(tone_waves(), VDD)
+    assert len(holds) == 32
+    assert holds == pytest.approx(SLOT / 4, abs=2 * STEP)
+
+
+def test_hold_time_sees_an_inverted_clock():
+    # with adc_clk inverted, its rising edge falls half a slot later, three quarters of a slot before the move
+    holds = gainfit.hold_times(tone_waves(invert_clock=True), VDD)
+    assert holds == pytest.approx(3 * SLOT / 4, abs=2 * STEP)
+
+
+def test_hold_time_of_an_output_that_never_moves_is_the_period():
+    waves = tone_waves()
+    held = waves["v(out_p)"].copy()
+    waves["v(out_p)"] = numpy.where(waves["time"] > 0, 0.6 + 0.02 * numpy.cos(2 * math.pi * waves["time"] / (32 * SLOT)), held)
+    waves["v(out_n)"] = 1.2 - waves["v(out_p)"]
+    holds = gainfit.hold_times(waves, VDD, share=0.5)
+    assert holds.max() == pytest.approx(SLOT, abs=2 * STEP)
+
+
+def test_hold_time_without_enough_edges_fails():
+    waves = tone_waves()
+    keep = waves["time"] < 30 * SLOT
+    with pytest.raises(gainfit.FitError, match="adc_clk edges"):
+        gainfit.hold_times({key: value[keep] for key, value in waves.items()}, VDD)
+
+
+def test_hold_time_of_a_silent_output_fails():
+    waves = tone_waves()
+    waves["v(out_p)"] = numpy.full_like(waves["time"], 0.6)
+    waves["v(out_n)"] = numpy.full_like(waves["time"], 0.6)
+    with pytest.raises(gainfit.FitError, match="no tone"):
+        gainfit.hold_times(waves, VDD)
 
 
 def test_gain_step_in_both_orders():
@@ -149,6 +202,27 @@ def test_bench_without_waveforms_exits_nonzero(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER is not set" in done.stderr
     assert "gain_" not in done.stdout
+
+
+def test_alias_bench_without_waveforms_exits_nonzero(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py"), "alias"], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "alias_" not in done.stdout
+
+
+def test_bench_refuses_an_unknown_argument(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py"), "aliases"], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "usage" in done.stderr
+
+
+def test_alias_runs_sit_one_output_rate_above_the_wanted_tone():
+    import conversion
+    for name, (lo_hz, ratio, _) in conversion.RANGES.items():
+        wanted = conversion.rf_frequency(name)
+        assert wanted == pytest.approx(lo_hz * (1 + 1 / (32 * ratio)))
+        assert conversion.rf_frequency("alias_" + name) - wanted == pytest.approx(lo_hz / ratio)
 
 
 def test_ngspice_failures_are_found():
