@@ -28,14 +28,14 @@ print vx power_mw
 
 * saturation margin, vds less vdsat, of each inverter device
 * the margins read device operating points, so they need the schematic netlist
-let saturation_margin_mv = 1e3 * (@n.xa.xmp1.nsg13_lv_pmos[vds] - @n.xa.xmp1.nsg13_lv_pmos[vdss])
-print saturation_margin_mv
-let saturation_margin_mv = 1e3 * (@n.xa.xmp2.nsg13_lv_pmos[vds] - @n.xa.xmp2.nsg13_lv_pmos[vdss])
-print saturation_margin_mv
-let saturation_margin_mv = 1e3 * (@n.xa.xmn2.nsg13_lv_nmos[vds] - @n.xa.xmn2.nsg13_lv_nmos[vdss])
-print saturation_margin_mv
-let saturation_margin_mv = 1e3 * (@n.xa.xmn1.nsg13_lv_nmos[vds] - @n.xa.xmn1.nsg13_lv_nmos[vdss])
-print saturation_margin_mv
+let saturation_margin_cascode_mv = 1e3 * (@n.xa.xmp2.nsg13_lv_pmos[vds] - @n.xa.xmp2.nsg13_lv_pmos[vdss])
+print saturation_margin_cascode_mv
+let saturation_margin_cascode_mv = 1e3 * (@n.xa.xmn2.nsg13_lv_nmos[vds] - @n.xa.xmn2.nsg13_lv_nmos[vdss])
+print saturation_margin_cascode_mv
+let saturation_margin_input_mv = 1e3 * (@n.xa.xmp1.nsg13_lv_pmos[vds] - @n.xa.xmp1.nsg13_lv_pmos[vdss])
+print saturation_margin_input_mv
+let saturation_margin_input_mv = 1e3 * (@n.xa.xmn1.nsg13_lv_nmos[vds] - @n.xa.xmn1.nsg13_lv_nmos[vdss])
+print saturation_margin_input_mv
 
 * rf drive: gain into the held node and match
 ac lin 24 100meg 2.4g

@@ -6,6 +6,7 @@ XCin_n rf_in gn cap_cmim w=110u l=110u
 XCin_p rf_in gp cap_cmim w=110u l=110u
 
 * cascoded inverter
+* each um of cascode width puts about 0.65 fF on x, so the cascodes are minimum length and as narrow as their headroom allows
 XMn1 sn gn vss vss sg13_lv_nmos w=600u l=0.13u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
 XMn2 x vcn sn vss sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.9p pd=107.6u ps=118.4u
 XMp2 x vcp sp vdd sg13_lv_pmos w=220u l=0.13u ng=44 ad=41.8p as=43.7p pd=236.7u ps=247.5u
@@ -15,6 +16,8 @@ XMp1 sp gp vdd vdd sg13_lv_pmos w=780u l=0.13u ng=156 ad=148.2p as=149.7p pd=839
 XRf x gn vss rhigh w=0.5u l=51u b=0
 
 * output coupling
+* Cc in series with the capacitance at x is what x' carries between the paths, so Cc is only
+* about three times that capacitance; a larger one costs alias rejection, a smaller one rf current
 CWX x vss 10f
 * the bottom plate sits on xp, and Cpar estimates its coupling to the substrate
 XCc x xp cap_cmim w=24u l=24u
@@ -33,17 +36,18 @@ XMpr2 gpb vcp spr vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u p
 XRbp gpb gp vss rhigh w=0.5u l=8u b=0
 
 * pmos cascode bias
-* Rcp drops about 0.35 V at 25 uA, which sets the drain-source voltage of XMp1
+* Rcp drops about 0.4 V at 25 uA, which sets the drain-source voltage of XMp1
 XMb2 vcp vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRcp vdd scp vss rppd w=1u l=62u b=0
+XRcp vdd scp vss rppd w=1u l=60.5u b=0
+* each replica runs at the current density of its cascode
 XMcp vcp vcp scp vdd sg13_lv_pmos w=1.47u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.62u ps=3.62u
 
 * nmos cascode bias
-* Rcn drops about 0.2 V at 25 uA, which sets the drain-source voltage of XMn1
+* Rcn drops about 0.19 V at 25 uA, which sets the drain-source voltage of XMn1
 XMpc1 spc gpb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XMpc2 vcn vcp spc vdd sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XMcn vcn vcn scn vss sg13_lv_nmos w=0.67u l=0.13u ng=1 ad=0.23p as=0.23p pd=2.02u ps=2.02u
-XRcn scn vss vss rppd w=1u l=31u b=0
+XRcn scn vss vss rppd w=1u l=29.5u b=0
 
 * cascode gate decoupling
 * both gates need tens of pF, because the drain-gate overlap of the cascode otherwise

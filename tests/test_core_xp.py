@@ -1,6 +1,5 @@
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "core_xp.sp"
 STANDINS = ROOT / "tests" / "cases" / "core_xp_standins.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run_deck(tmp_path, cell, standins=STANDINS):

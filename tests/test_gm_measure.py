@@ -1,0 +1,77 @@
+import cmath
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "gm.sp"
+STANDINS = ROOT / "tests" / "cases" / "gm_standins.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def run_deck(tmp_path, cell, deck=DECK):
+    """benches/gm.sp with a stand-in in place of the transconductor, at the typical corner: (return code, figures by name)."""
+    osdi = KIT / "osdi"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi / 'psp103.osdi'}'\n")
+    text = deck.read_text()
+    text = text.replace(".include spice/sakmix_gm.spice",
+                        f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt\n.include {STANDINS}\n.param vdd=1.2")
+    text = re.sub(r"\bsakmix_gm$", cell, text, flags=re.M)
+    (tmp_path / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return done.returncode, figures
+
+
+def held_current_ms(frequency):
+    """Current into the held node per port volt for gm_linear: 40 mS split between x and the Cc, 50 fF, 100 ohm branch."""
+    omega = 2 * math.pi * frequency
+    x_admittance = 1 / 1.5e3 + 1j * omega * 300e-15
+    branch = 1 / (1 / (1j * omega * 2e-12) + 1 / (1j * omega * 50e-15 + 1 / 100))
+    share = branch / (branch + x_admittance)
+    to_held = (1 / 100) / (1j * omega * 50e-15 + 1 / 100)
+    return 1e3 * abs(40e-3 * share * to_held)
+
+
+def test_linear_standin_gives_its_known_figures(tmp_path):
+    code, figures = run_deck(tmp_path, "gm_linear")
+    assert code == 0
+    assert figures["vx"] == [pytest.approx(0.5, abs=1e-3)]
+    assert figures["power_mw"] == [pytest.approx(1.2 * 1.05, rel=1e-3)]
+    assert figures["rp_kohm"] == [pytest.approx(1.5, rel=1e-3)]
+    assert figures["rp_2g4_kohm"] == [pytest.approx(1.5, rel=1e-3)]
+    assert figures["cx_ff"] == [pytest.approx(300, rel=1e-3)]
+    assert figures["cx_100m_ff"] == [pytest.approx(300, rel=1e-3)]
+    # a 100 ohm input behind the 50 ohm source reflects a third of the wave
+    assert figures["s11_db"] == [pytest.approx(20 * math.log10(1 / 3), abs=0.01)]
+    assert figures["gm_ms"] == [pytest.approx(held_current_ms(100e6), rel=1e-3)]
+    assert figures["gm_2g4_ms"] == [pytest.approx(held_current_ms(2.4e9), rel=1e-3)]
+
+
+def test_saturated_devices_give_positive_margins(tmp_path):
+    code, figures = run_deck(tmp_path, "gm_linear")
+    assert code == 0
+    assert len(figures["saturation_margin_cascode_mv"]) == 2
+    assert len(figures["saturation_margin_input_mv"]) == 2
+    assert min(figures["saturation_margin_cascode_mv"] + figures["saturation_margin_input_mv"]) > 100
+
+
+def test_cascodes_in_triode_show_under_the_cascode_name(tmp_path):
+    code, figures = run_deck(tmp_path, "gm_cascodes_triode")
+    assert code == 0
+    # 20 mV of vds is far below any saturation voltage at 0.8 V of gate drive
+    assert max(figures["saturation_margin_cascode_mv"]) < -50
+    assert min(figures["saturation_margin_input_mv"]) > 100
+
+
+def test_missing_device_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(DECK.read_text().replace("xmp2.nsg13_lv_pmos[vds]", "xmp9.nsg13_lv_pmos[vds]"))
+    code, figures = run_deck(tmp_path, "gm_linear", deck=broken)
+    assert "saturation_margin_cascode_mv" not in figures or len(figures["saturation_margin_cascode_mv"]) < 2 or code != 0
