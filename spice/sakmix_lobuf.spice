@@ -65,8 +65,8 @@ XPB6 drvb nb3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 ad=7.48p as=8.42p pd=27.4
 
 * coupling to the switch gates
 * the bottom plate faces the driver and carries the plate parasitic
-XCP drvb lop cap_cmim w=20u l=20u
-XCN drva lon cap_cmim w=20u l=20u
+XCP lop drvb cap_cmim w=20u l=20u
+XCN lon drva cap_cmim w=20u l=20u
 CBP drvb vss 20f
 CBN drva vss 20f
 CTP lop vss 4f
