@@ -1,11 +1,29 @@
-* sakmix lo switch resistance
+* sakmix lo switch resistance, gates driven by the lo buffer
+.include spice/sakmix_lobuf.spice
+.include spice/sakmix_div4.spice
 .include spice/sakmix_core.spice
 
-.param vlo_dc=0.75
+.param flo=2.4g
+.param tedge=30p
+.param gate_p=0.75 gate_n=0.75
+
+* supplies
 vsup vdd 0 {vdd}
 vcm vcm 0 0.35
-vlop lop 0 {vlo_dc + vdd/2}
-vlon lon 0 {vlo_dc - vdd/2}
+vperiod lo_period 0 {1/flo}
+
+* ibias diode standing in for the transconductor
+ibias vdd vbn 50u
+XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* lo source, 50 ohm, and the divider as the lo_clk load
+vlo losrc 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+rlo losrc lo_in 50
+xlo lo_in lop lon lo_clk vbn vdd 0 sakmix_lobuf
+xdiv lo_clk clk vdd 0 sakmix_div4
+cclk clk 0 60f
+
+* Y held at vcm through INT and RST of capacitor 0
 vint int0 0 {vdd}
 vrst rst0 0 {vdd}
 vbpv bpv0 0 {vdd}
@@ -14,10 +32,8 @@ von on 0 {vdd}
 ixp 0 xp dc 0
 xdut xp lop lon int0 idle idle idle bpv0 idle idle idle idle idle idle idle rst0 idle idle idle vcm read_p read_n on vdd 0 sakmix_core
 
-.control
-dc ixp 0 100u 100u
-let drop = v(xp) - v(xdut.yp)
-let ron_ohm = (drop[1] - drop[0]) / 100u
-print ron_ohm
-.endc
+.ic v(lop)={gate_p} v(lon)={gate_n}
+
+.include benches/lo_settle.inc
+.include benches/switch_measure.inc
 .end
