@@ -16,18 +16,5 @@ xsf bus bus out_p out_n vbn vdd 0 sakmix_sf
 cadcp out_p 0 0.5p
 cadcn out_n 0 0.5p
 
-* the bus rests at the stack return level, read from the core
-.control
-op
-let rest = v(xcore.vrd)
-alter vbus dc = $&rest
-op
-let vds_v = v(vdd) - v(out_p)
-print vds_v
-let vds_v = v(vdd) - v(out_n)
-print vds_v
-ac lin 1 10meg 10meg
-let sf_gain = mag(v(out_p))
-print sf_gain
-.endc
+.include benches/follower_measure.inc
 .end

@@ -31,32 +31,11 @@ rbias xprobe xp2 100k
 cprobe xprobe xp2 1n
 xcore xp2 lo lo idle idle idle idle on on on on idle idle idle idle on on on on vcm read_p read_n on vdd 0 sakmix_core
 
+* design values of the sampler
 .control
-op
-let kelvin = v(celsius) + 273.15
-ac lin 1 2.4g 2.4g
-let admittance = -i(vprobe)
-let cp = imag(admittance) / (2 * pi * 2.4e9)
-let rp = 1 / real(admittance)
-
-* charge-sampling gain from the emf to the differential Cr voltage
-let cr = 8e-12
+let flo = 2.4e9
 let fout = 300e6
-let beta = (2 * 2.4e9 * cp + 1 / (2 * rp)) / (fout * cr)
-let gain = (2 / pi) * mag(i(vsense)) / (fout * cr) / (1 + beta)
-noise v(current) vrf lin 1 2.4g 2.4g
-setplot noise1
-
-* white circuit noise also folds down from the odd lo harmonics, by pi^2/8 in all
-let boltzmann = 1.380649e-23
-let source = 4 * boltzmann * op1.kelvin * 50
-let circuit = inoise_spectrum^2 - source
-let fold = pi^2 / 8
-
-* kT/C of each path's Cr, spread over the first Nyquist band of the output
-let sampled = 2 * boltzmann * op1.kelvin / ac1.cr / (ac1.fout / 2) / ac1.gain^2
-let nf_dsb_db = 10 * log10(1 + fold * circuit / source + sampled / (2 * source))
-let gm_noise_db = 10 * log10(inoise_spectrum^2 / source)
-print gm_noise_db nf_dsb_db
+let cr = 8e-12
 .endc
+.include benches/noise_measure.inc
 .end
