@@ -1,15 +1,18 @@
 * sakmix lo buffer testbench
 .include spice/sakmix_lobuf.spice
 .include spice/sakmix_div4.spice
+.include spice/sakmix_core.spice
 
 .param flo=2.4g
 .param tedge=30p
+.param gate_p=0.75 gate_n=0.75
 .option method=gear reltol=1e-4 rshunt=1e9
 
 * supplies
 vsup vdd 0 {vdd}
 vbuf vddbuf 0 {vdd}
 vdiv vdddiv 0 {vdd}
+vcm vcm 0 0.35
 vperiod lo_period 0 {1/flo}
 
 * ibias diode standing in for the transconductor
@@ -22,16 +25,13 @@ rlo losrc lo_in 50
 
 XDUT lo_in lop lon lo_clk vbn vddbuf 0 sakmix_lobuf
 
-* switch loads with drain and source held at the common mode
-vcm vcm 0 0.35
-XSP dp lop sp 0 sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=13.4u ps=16.1u
-XSN dn lon sn 0 sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=13.4u ps=16.1u
-rdp dp vcm 10
-rsp sp vcm 10
-rdn dn vcm 10
-rsn sn vcm 10
-cwp lop 0 10f
-cwn lon 0 10f
+* the core's lo switches as the load, with Y held at vcm through INT and RST of capacitor 0
+vint int0 0 {vdd}
+vrst rst0 0 {vdd}
+vbpv bpv0 0 {vdd}
+vidle idle 0 0
+von on 0 {vdd}
+xcore xp lop lon int0 idle idle idle bpv0 idle idle idle idle idle idle idle rst0 idle idle idle vcm read_p read_n on vdd 0 sakmix_core
 
 * divider as the lo_clk load, on its own supply
 XDIV lo_clk clk vdddiv 0 sakmix_div4
@@ -43,6 +43,8 @@ vthd thd ths 0.05
 vthg thg 0 0.8
 XTH thd thg ths 0 sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=13.4u ps=16.1u
 
+.ic v(lop)={gate_p} v(lon)={gate_n}
+
 .control
 * switch threshold at the common mode
 dc vthg 0 1.3 1m
@@ -52,5 +54,6 @@ set thlevel = $&vgsth
 let vth_v = vgsth - 0.35
 print vth_v
 .endc
+.include benches/lo_settle.inc
 .include benches/lo_measure.inc
 .end

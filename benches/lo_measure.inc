@@ -1,5 +1,8 @@
 .control
-tran 1p 80n 0 1p
+* six lo cycles from settled gates, measured over the last four
+op
+let run_end = 6*v(lo_period)
+tran 1p $&run_end 0 1p
 let period = mean(v(lo_period))
 let tend = time[length(time) - 1]
 let tstart = tend - 4*period

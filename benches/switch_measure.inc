@@ -28,6 +28,8 @@ foreach cycle 1 2
     let middle_n = (rise_n + fall_n)/2
     meas tran drop_p find across_p at=$&middle_p
     meas tran drop_n find across_n at=$&middle_n
+    meas tran gate_v find v(lop) at=$&middle_p
+    meas tran gate_v find v(lon) at=$&middle_n
     unlet rise_p fall_p rise_n fall_n middle_p middle_n
   end
   let ron_ohm = (drop_p - {$quiet}.drop_p)/probe

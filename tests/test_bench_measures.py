@@ -61,7 +61,7 @@ def simulate(tmp_path, case, body, params="", broken=None):
     lines = [f"* measure check {case}", *text.split("\n")]
     if params:
         lines.append(f".param {params}")
-    lines += [text for line in body for text in inline(line)] + [".end"]
+    lines += [piece for line in body for piece in inline(line)] + [".end"]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     # an empty start-up folder keeps a user's .spiceinit out of the run
@@ -120,7 +120,7 @@ def test_lo_gap_reads_negative(tmp_path):
     near(run["overlap_ps"], expected, 0.05)
 
 
-@pytest.mark.parametrize("bump_at, high", [("78.43n", 1.35), ("79.68n", 1.35), ("78.0n", 1.3)])
+@pytest.mark.parametrize("bump_at, high", [("0.93n", 1.35), ("2.18n", 1.35), ("0.52n", 1.3)])
 def test_lo_high_level_is_the_peak_inside_the_window(tmp_path, bump_at, high):
     run = simulate(tmp_path, "lo_measure_waves.sp", LO_BODY, f"bump=0.05 bump_at={bump_at}").clean()
     near(run["vhigh_v"], [high, 1.25], 1e-4)
