@@ -3,9 +3,9 @@
 .subckt sakmix_core xp lop lon int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 vcm read_p read_n range_hi vdd vss
 
 * lo switches
-* 18u stays near 80 ohm at ss_hot with the gate at 0.75 V + vdd/2 and Y at 0.35 V
-XLOP xp lop yp vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
-XLON xp lon yn vss sg13_lv_nmos w=18u l=0.13u ng=6 ad=3.87p as=3.87p pd=23.58u ps=23.58u
+* 19.8u stays under 100 ohm at ss_hot with the gate level that sakmix_lobuf gives and Y at 0.35 V
+XLOP xp lop yp vss sg13_lv_nmos w=19.8u l=0.13u ng=6 ad=4.26p as=4.26p pd=25.38u ps=25.38u
+XLON xp lon yn vss sg13_lv_nmos w=19.8u l=0.13u ng=6 ad=4.26p as=4.26p pd=25.38u ps=25.38u
 
 * low-range leak match
 * at 1.2 GHz this capacitor carries about as much charge between the paths as Cp does at 2.4 GHz, so both ranges leak alike

@@ -76,12 +76,12 @@ XRN lon vref vss rhigh w=0.5u l=4u b=0
 
 * gate bias
 * a diode-connected minimum-length device sets the gate level, so the level tracks the switch threshold and not vdd
-* XNM copies 30 uA from the ibias diode (w=4u l=1u at 50 uA), and XPM doubles it
-* XNR runs at 120 uA/um, which puts the level about 0.8 V above vss at ss, so the slow
+* XNM copies 30 uA from the ibias diode (w=4u l=1u at 50 uA), and XPM scales it to 45 uA
+* XNR runs at 90 uA/um, which puts the level about 0.85 V above vss at ss, so the slow
 * corners keep the switches under 100 ohm while ff_cold stays under 1.45 V at the gate
 XNM pm vbn vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XPD pm pm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPM vref pm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XPM vref pm vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 XNR vref vref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCR vref vss cap_cmim w=30u l=30u
 .ends sakmix_lobuf
