@@ -132,3 +132,91 @@ Second review
        decoupled by 10 pF, so an off switch sees at most about 20 mV of Vgs
        at full swing.
      - row read_leak (ff_cold at -40 C and 85 C). signoff sim of benches/readleak.sp at ff_cold on a copy of the core with the stack returned to vss: 5.0 % of the sample is lost in one slot at 85 C and 0.08 % at -40 C. signoff run with the return level: 0.58 % at -40 C and 0.59 % at 85 C, met.
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read device by device, and the conversion deck was
+run with the tone moved to the alias. One fresh reviewer read the netlists and
+benches alone. The figures in the last column come from ``signoff run`` of
+``signoff/sakmix.toml`` with the drawn core extracted (capacitance only),
+unless a ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 15
+     - With 356 to 403 fF at X and X' and 1.2 to 1.6 kohm there, 4.8 to 5.8 %
+       of the held charge leaks each LO cycle, and the tapered window put the
+       alias 23.9 dB (2.4 GHz) and 23.1 dB (1.2 GHz) below the wanted tone
+       at ff_cold, against 25 dB.
+     - fatal
+     - Minimum-length, narrower cascodes (X from 362 to 298 fF at tt), Cc of
+       0.86 pF, Ch of 16 pF and a 150 fF leak-match capacitor. See
+       ``doc/notes/alias-leak.rst``.
+     - rows alias_high_transistors and alias_low_transistors at ff_cold, and
+       ``make alias`` at all four corners (``doc/records/alias.txt``).
+       @ALIAS@
+   * - 16
+     - The PMOS of the transconductor had 13 mV of saturation margin at
+       ss_hot, and no row watched it, while the IIP3 test swings X.
+     - serious
+     - Rcp and Rcn re-set with the new cascodes. Two tones of -40 dBm, the
+       IIP3 test power, move X by up to 53 mV and the cascode sources by
+       8 mV (whole mixer, ff_cold and ss_cold), so each cascode must keep
+       60 mV and each input device 15 mV.
+     - rows gm_saturation_margin_cascode and gm_saturation_margin_input at
+       every corner. @MARGIN@
+   * - 17
+     - The switch, leak and read-leak benches set the LO gates from ideal
+       sources, and the coupling capacitor's bottom plate faced the gate,
+       opposite to its comment.
+     - serious
+     - The benches drive the gates from sakmix_lobuf and read the switch in a
+       transient, mid-way through the high half-period. The bottom plates
+       face the driver. With the real buffer the switch reached 132 ohm at
+       ss_hot, so the gate level was raised by bias current (45 uA in the
+       level diode) and the switches widened to 19.8 um.
+     - rows lo_switch_resistance, lo_gate_high and lo_edge at every corner.
+       @SWITCH@
+   * - 18
+     - X, the LO gate nets and the 16 control nets between sakmix_retime and
+       the core had no estimated wire load.
+     - serious
+     - 10 fF at X, 10 fF on each LO gate net and 40 fF on each control net
+       in the top cell. The core's own wires come from its extraction.
+     - conversion, alias and power at every corner, on the extracted core.
+   * - 19
+     - The leak bench held both LO switches off, so the overlap of LO+ and
+       LO- at each crossing was not counted.
+     - serious
+     - lambda is taken from the decay of Y+ - Y- with the LO running from
+       sakmix_lobuf, so the overlap, Cp and Rp all count.
+     - row leak_lambda at every corner. @LAMBDA@
+   * - 20
+     - The start-up bench compared X with its own later value, so a bias
+       stuck at a rail would pass.
+     - minor
+     - X is compared with the operating point at full supply, and its level
+       at the end is held to the 0.35 to 0.73 V window.
+     - rows startup_bias and x_startup at every corner. @STARTUP@
+   * - 21
+     - The output moves about 0.2 ns after adc_clk rises, when the next read
+       begins, and no row held that hold time.
+     - serious
+     - A row on the time out_p - out_n holds within 0.1 % of the output tone
+       after each adc_clk rising edge. The datasheet gives the valid window.
+     - row output_hold at every corner, both ranges. @HOLD@
+   * - 22
+     - The datasheet gave the nominal sampling skew (0.15 ps), where four
+       mismatch samples gave up to 4.7 ps, and did not state the input
+       return loss.
+     - minor
+     - Mismatch samples on the skew; the return loss is in the datasheet.
+     - @SKEW@ Return loss at 2.4 GHz (benches/gm.sp) @S11@.
