@@ -17,14 +17,8 @@ cadcn out_n 0 0.5p
 cclk adc_clk 0 20f
 
 * two rotations after reset
-* reltol 1e-3 and the xspice step tolerance below take a third of the run time, as in the conversion bench
-.option reltol=1e-3
 .tran 2p 33n 0 10p
 .save i(vsup)
 .meas tran supply avg i(vsup) from=6.33n to=33n
 .meas tran analog_mw param='-supply * vdd * 1e3'
-.control
-set xtrtol=7
-run
-.endc
 .end
