@@ -1,5 +1,6 @@
 #!/bin/sh
 # usage: record.sh RECORD BENCH CORNERS : runs one bench at the corners (commas between them) and keeps what it printed, failures too
+# JOBS sets how many corners run at once
 set -u
 record=$1 bench=$2 corners=$3
 mkdir -p doc/records
@@ -9,7 +10,7 @@ out=doc/records/$record.txt
   echo "Figures come from the netlists that signoff/sakmix.toml names: the schematic, or the extracted layout of a cell that has one."
   echo
   echo "\$ signoff sim signoff/sakmix.toml $bench --corner $corners"
-  ${SIGNOFF:-signoff} sim signoff/sakmix.toml "$bench" --corner "$corners" --out "build/records/$record" 2>&1
+  ${SIGNOFF:-signoff} sim -j "${JOBS:-$(nproc)}" signoff/sakmix.toml "$bench" --corner "$corners" --out "build/records/$record" 2>&1
   echo "exit status $?"
 } > "$out.tmp"
 mv "$out.tmp" "$out"
