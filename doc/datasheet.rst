@@ -9,9 +9,10 @@ decimation ratio N follows the range (N = 8 at 2.4 GHz, N = 4 at 1.2 GHz), so
 that every rotating capacitor integrates for the same 3.33 ns and the gain and
 the IIR corner are the same in both ranges.
 
-Every figure below comes from the transistor schematic (no layout is drawn
-yet), simulated in ngspice 45 with the kit's models. The run that made each
-table is named under it.
+The sampler core is drawn in Magic and every simulation below uses its
+extraction (capacitance only). The other blocks are transistor schematics
+with junction areas and estimated wire loads. All figures come from ngspice 45
+with the kit's models, and the run that made each table is named under it.
 
 Operation
 ---------
@@ -19,23 +20,30 @@ Operation
 The transconductor is a cascoded complementary inverter. Its NMOS gate is
 self-biased from the output X through Rf, and the PMOS carries a current
 mirrored from ibias. A 50 ohm rppd shunt terminates the RF port, and X is
-AC-coupled through Cc to X', which the LO switches steer to Y+ and Y- on
-alternate LO half-cycles. Each path holds Ch = 11.2 pF and one of four
+AC-coupled through Cc (0.86 pF) to X', which the LO switches steer to Y+ and
+Y- on alternate LO half-cycles. Each path holds Ch = 16 pF and one of four
 rotating capacitors Cr = 8 pF. A Cr is two 4 pF halves that integrate in
 parallel with their bottom plates at vcm, and are read in series on top of a
 quiet return level near 0.18 V, which doubles the sampled voltage. The read
-bus drives a PMOS source follower in its own n-well.
+bus drives a PMOS source follower in its own n-well. The IIR corner of Ch and
+Cr is fout Cr / (2 pi (Ch + Cr)) = 15.9 MHz.
+
+The capacitance at X and X' carries charge from one path to the other at
+every LO crossing. That leak tapers the N-cycle window and sets the alias
+rejection, so the cascodes are minimum length and narrow, and Cc is small
+enough to hide part of the capacitance at X from X'.
 
 The LO buffer makes two overlapping phases and AC-couples them onto the switch
-gates at a level that tracks the switch threshold (0.72 to 0.82 V over
-corners, from ``signoff sim`` of ``benches/lo.sp`` on the schematic). A TSPC divider derives the sequencer clock from the LO (fLO/4).
-The sequencer names the next capacitor one clock cycle ahead, and the
-retiming block registers it and makes the INT, BPV, RD and RST controls of
-each capacitor and adc_clk, so every window is exactly N LO periods.
+gates at a level set by a diode-connected minimum-length device, so that the
+level tracks the switch threshold. A TSPC divider derives the sequencer clock
+from the LO (fLO/4). The sequencer names the next capacitor one clock cycle
+ahead, and the retiming block registers it and makes the INT, BPV, RD and RST
+controls of each capacitor and adc_clk, so every window is exactly N LO
+periods.
 
-In the low range a 516 fF capacitor is switched from X' to ground. It carries
-about as much charge between the paths at 1.2 GHz as Cp does at 2.4 GHz,
-which brings the gain step between the ranges below 0.5 dB.
+In the low range a 150 fF capacitor is switched from X' to ground. It makes
+the low range lose part of the extra charge that the high range loses at twice
+the LO rate, which narrows the gain step between the ranges.
 
 Pins
 ----
@@ -61,53 +69,50 @@ adc_clk    output     300 MHz strobe; the ADC samples on its rising edge
 In reset every INT and RD switch is off and every RST and BPV switch is on.
 The first 16 output samples after reset are settling.
 
+The RF input is terminated by the rppd shunt in parallel with the
+transconductor's gates. Its return loss at 2.4 GHz is 4.4 to 4.7 dB over the
+corners (S11 of -4.39 to -4.68 dB, ``benches/gm.sp`` in ``signoff run``,
+schematic), so the port voltage is about 0.7 of the source EMF's half.
+
+Output timing
+-------------
+
+A read slot lasts one output period (3.33 ns). adc_clk rises at the end of
+each read slot, and the ADC samples out_p - out_n on that edge. The output
+holds within 0.1 % of the output tone's amplitude for at least @HOLD@ after
+the rising edge (worst case over both ranges and the four corners), after
+which the next capacitor's read begins and the output moves. The ADC must
+therefore sample within that time of the edge it receives.
+
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/sakmix.toml`` on the
-schematic of these sources. The tone sits 1/32 of the output rate above the
-LO, and the source has a 10 mV EMF behind 50 ohm (about 3.5 mV at the port).
-The gain is the differential output at the adc_clk instants over the RF port
-voltage, fitted over 32 samples after 16 of settling.
+The figures below come from @RUN@ on the extracted core. The tone sits
+1/32 of the output rate above the LO, and the source has a 10 mV EMF behind
+50 ohm (about 3.5 mV at the port). The gain is the differential output at the
+adc_clk instants over the RF port voltage, fitted over 32 samples after 16 of
+settling. The alias tone sits one output rate higher and is fitted the same
+way.
 
-==========  ========  ========  ========  ========  =========================
-Figure      tt        ss_cold   ss_hot    ff_cold   Limit
-==========  ========  ========  ========  ========  =========================
-Gain, 2.4   24.37 dB  22.37 dB  20.53 dB  26.82 dB  at least 18 dB
-Gain, 1.2   23.91 dB  22.30 dB  20.45 dB  26.45 dB  at least 18 dB
-Step        0.46 dB   0.07 dB   0.08 dB   0.37 dB   at most 3 dB (stretch 1)
-==========  ========  ========  ========  ========  =========================
+@GAINTABLE@
+
+The gain step misses the 1 dB stretch goal. The alias rejection is held on
+transistors at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
+the largest share. ``make alias`` runs it at all four corners and keeps the
+result in ``doc/records/alias.txt``. The specification's alias rows are judged
+on the real-number model, which is not built yet.
 
 The noise figure is an estimate from ``.noise`` of the transconductor, with
-the white noise folded from the odd LO harmonics, plus the kT/C of Cr. It
-lies between 6.3 dB and 6.9 dB over the corners.
+the white noise folded from the odd LO harmonics, plus the kT/C of Cr.
 
-=====================================  ==================  ==================
-Figure (worst corner)                  Value               Limit or budget
-=====================================  ==================  ==================
-Analog power, tt, 2.4 GHz              9.2 mW              at most 15 mW
-Bias loop phase margin                 88 deg (ff)         at least 45 deg
-Bias settling after supply ramp        5.0 us (ss_cold)    at most 20 us
-Divider ratio after supply ramp        4.000               3.95 to 4.05
-LO switch resistance                   77 ohm (ss_hot)     at most 100 ohm
-LO overlap at the switch threshold     15 ps (ff_cold)     at least 10 ps
-Sampling-edge skew                     0.15 ps             at most 5 ps
-Non-overlap of one capacitor           229 ps (ff)         at least 50 ps
-X level                                0.50 to 0.60 V      0.35 to 0.73 V
-Follower current-source Vds            0.32 V (ss_cold)    at least 0.3 V
-Read of a -0.1 V sample, ff, 85 C      0.59 % lost         at most 1 %
-Cp at X and X'                         403 fF (ss_cold)    budget 190 fF
-Rp at X, 100 MHz                       1.19 kohm           budget 2.2 kohm
-Charge lost per LO cycle               5.8 % (ss_cold)     budget 2.7 %
-=====================================  ==================  ==================
+@WORSTTABLE@
 
-The last three rows miss the budgets of the plan. They are the price of the
-3.9 mA transconductor that holds the gain at ss_hot, and they stand in
-``signoff/pending``. The alias rows that the lost charge feeds are model rows,
-which are not built yet.
+The rows on Cp, Rp and the charge lost per LO cycle miss the budgets of the
+plan, and stand in ``signoff/pending``. The alias rows on transistors are met
+with them.
 
 Sequencer rows (failures and unknown outputs after reset in Icarus) are both
-zero. The sequencer flow, the model rows and the layout are not built yet.
+zero. The sequencer flow and the model rows are not built yet.
 
 Conversion
 ----------
@@ -116,7 +121,22 @@ Conversion
 
 The differential output sampled at the rising edges of adc_clk, at tt, with a
 tone 1/32 of the output rate above the LO at the RF port. The shaded record is
-the one the gain is fitted over. The waveforms come from ``signoff sim signoff/sakmix.toml conversion`` at tt on the same schematic, and ``doc/plots.py`` draws the plot.
+the one the gain is fitted over. The waveforms come from @RUN@ at tt on the
+extracted core, and ``doc/plots.py`` draws the plot.
+
+Layout of the sampler core
+--------------------------
+
+.. image:: sakmix_core_layout.png
+
+The core is drawn by ``layout/sakmix_core.tcl`` from the sizes of
+``spice/sakmix_core.spice`` (``make layout``). The P and N paths are mirrored
+about the centre row, which carries X' between the two LO switches, the
+stack-return divider and its decoupling. Each path holds its eight Cr halves
+in a 2 by 4 common-centroid pattern, with Ch at the ends of the lower row and
+the vcm decoupling at the ends of the upper row, so that every half has a MIM
+neighbour at the same spacing. @COREFIGS@ ``doc/layout_png.py`` draws the
+picture from the built GDS.
 
 Open items
 ----------

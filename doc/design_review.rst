@@ -28,26 +28,26 @@ First review
      - Each Cr is two 4 pF halves read stacked in series from a quiet return
        level, which doubles the sampled voltage. Cr is 8 pF, Ch 11.2 pF.
      - conversion and the project's rows cp_total, rp and leak_lambda at
-       every corner. signoff run: gain 20.5 dB worst (ss_hot); cp_total 403 fF, rp 1.19 kohm and leak_lambda 5.8 % miss their budgets and stand in signoff/pending.
+       every corner. signoff run with the extracted core: gain @GAINWORST@; cp_total 309 fF, rp 1.05 kohm and leak_lambda 4.3 % miss their budgets and stand in signoff/pending (case 15 below).
    * - 2
      - A minimum-length LO switch with its gate at 1.08 V has 8.6 kohm um at
        ss_cold, so a 100 ohm switch would triple Cp.
      - fatal
      - LO+ and LO- are AC-coupled onto the switch gates at a 0.75 V level.
-     - row lo_switch_resistance at every corner. signoff run: 77 ohm worst (ss_hot) for an 18 um switch, met.
+     - row lo_switch_resistance at every corner. signoff run: 91.7 ohm worst (ss_hot) for a 19.8 um switch driven by sakmix_lobuf, met (case 17 below; the first figure, 77 ohm, came from ideal gate sources).
    * - 3
      - The worst case kept Cr typical, although the slow corners use cap wcs.
      - serious
      - The slow corners carry cap wcs, and the budget takes Cr and Ch 10 %
        high.
-     - conversion at ss_cold and ss_hot. signoff run: 22.4 dB at ss_cold and 20.5 dB at ss_hot (high range), met.
+     - conversion at ss_cold and ss_hot. @GAINSS@
    * - 4
      - Latches on the LO phases could not hold the INT edges inside one LO
        half-period over corners, so a capacitor would gain or lose an LO pulse.
      - serious
      - No LO-phase latches. Every control comes from registers on the divided
        clock, so each window is exactly N LO periods.
-     - rows sampling_skew and control_gap at every corner. signoff run: skew 0.15 ps worst, smallest gap 229 ps (ff_cold), met on the schematic; skew under mismatch is not yet a row.
+     - rows sampling_skew and control_gap at every corner and on 20 mismatch samples at tt. @SKEWGAP@
    * - 5
      - A half-cycle hand-off from the sequencer had 0.1 ns of slack, and the
        zero-delay co-simulation would never show a miss.
@@ -88,18 +88,18 @@ First review
      - serious
      - The LO buffer overlaps the phases, so both gates are above
        V(X') + Vth together at every crossing.
-     - row lo_overlap at every corner. signoff run: 15 ps worst (ff_cold), met.
+     - row lo_overlap at every corner and on 20 mismatch samples at tt. signoff run: 16.6 ps worst (ff_cold), met.
    * - 11
      - A start-up deck that runs the LO through the bias settling takes too
        long.
      - serious
      - The LO is held over the supply ramp, then the divider runs 50 ns.
-     - startup at every corner. signoff run: bias settles in 5.0 us worst (ss_cold), divider ratio 4.000, met; the whole bench set took 12 minutes on 8 cores.
+     - startup at every corner. signoff run: bias settles in 5.1 us worst (ss_cold), divider ratio 4.000, met.
    * - 12
      - The LO buffer was budgeted at 1.5 mW.
      - minor
      - 4 mW for the LO buffer, 9.5 mW in total.
-     - power at tt. signoff run: 9.2 mW in all at tt, met; the LO buffer alone draws 3.15 mW (benches/lo.sp through signoff sim).
+     - power at tt. @POWER@
 
 Second review
 -------------
@@ -131,7 +131,7 @@ Second review
      - The stack returns to a level near 0.18 V, divided from vcm and
        decoupled by 10 pF, so an off switch sees at most about 20 mV of Vgs
        at full swing.
-     - row read_leak (ff_cold at -40 C and 85 C). signoff sim of benches/readleak.sp at ff_cold on a copy of the core with the stack returned to vss: 5.0 % of the sample is lost in one slot at 85 C and 0.08 % at -40 C. signoff run with the return level: 0.58 % at -40 C and 0.59 % at 85 C, met.
+     - row read_leak (ff_cold at -40 C and 85 C). signoff sim of benches/readleak.sp at ff_cold on a copy of the core with the stack returned to vss: 5.0 % of the sample is lost in one slot at 85 C and 0.08 % at -40 C. signoff run with the return level and the extracted core, the LO gates driven by sakmix_lobuf: 0.64 % at -40 C and 0.71 % at 85 C, met.
 
 Review of the first circuit
 ---------------------------
@@ -172,7 +172,7 @@ unless a ``signoff sim`` run is named.
        8 mV (whole mixer, ff_cold and ss_cold), so each cascode must keep
        60 mV and each input device 15 mV.
      - rows gm_saturation_margin_cascode and gm_saturation_margin_input at
-       every corner. @MARGIN@
+       every corner. signoff run: cascodes 62.6 mV worst (PMOS, ss_cold), input devices 21.6 mV worst (PMOS, ss_hot), met.
    * - 17
      - The switch, leak and read-leak benches set the LO gates from ideal
        sources, and the coupling capacitor's bottom plate faced the gate,
@@ -184,7 +184,7 @@ unless a ``signoff sim`` run is named.
        ss_hot, so the gate level was raised by bias current (45 uA in the
        level diode) and the switches widened to 19.8 um.
      - rows lo_switch_resistance, lo_gate_high and lo_edge at every corner.
-       @SWITCH@
+       signoff run: 91.7 ohm worst (ss_hot), gate high 1.41 V (ff_cold), edges 27.4 ps worst (ss_hot), met. See ``doc/notes/lo-switch-gate-level.rst``.
    * - 18
      - X, the LO gate nets and the 16 control nets between sakmix_retime and
        the core had no estimated wire load.
@@ -198,14 +198,14 @@ unless a ``signoff sim`` run is named.
      - serious
      - lambda is taken from the decay of Y+ - Y- with the LO running from
        sakmix_lobuf, so the overlap, Cp and Rp all count.
-     - row leak_lambda at every corner. @LAMBDA@
+     - row leak_lambda at every corner. signoff run: 3.7 to 4.3 % (ss_cold worst) in the high range and 5.2 to 5.5 % in the low range, where no row reads it; it misses the plan's 2.7 % and stands in signoff/pending, while the alias rows on transistors are met.
    * - 20
      - The start-up bench compared X with its own later value, so a bias
        stuck at a rail would pass.
      - minor
      - X is compared with the operating point at full supply, and its level
        at the end is held to the 0.35 to 0.73 V window.
-     - rows startup_bias and x_startup at every corner. @STARTUP@
+     - rows startup_bias and x_startup at every corner. signoff run: settles in 5.1 us worst (ss_cold), X ends at 0.50 to 0.60 V, met.
    * - 21
      - The output moves about 0.2 ns after adc_clk rises, when the next read
        begins, and no row held that hold time.
@@ -219,4 +219,4 @@ unless a ``signoff sim`` run is named.
        return loss.
      - minor
      - Mismatch samples on the skew; the return loss is in the datasheet.
-     - @SKEW@ Return loss at 2.4 GHz (benches/gm.sp) @S11@.
+     - @SKEW@ Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet.

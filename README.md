@@ -12,22 +12,7 @@ sakmix is a two-range charge-sampling downconversion mixer for the receive path 
 
 ## Results
 
-Figures from `signoff run signoff/sakmix.toml` on the transistor schematic of these sources (no layout is drawn yet), at the corners tt, ss_cold, ss_hot and ff_cold. The worst corner is named. Rows that are not met or not built are listed in `signoff/pending`.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.4 dB | tt | met, schematic |
-| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 20.5 dB | ss_hot | met, schematic |
-| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 20.5 dB | ss_hot | met, schematic |
-| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 0.46 dB | tt | met, schematic |
-| Analog power, 2.4 GHz LO | at most 15 mW | 9.2 mW | tt | met, schematic |
-| Bias loop phase margin | at least 45 deg | 88 deg | ff_cold | met, schematic |
-| Bias settling after the supply ramp | at most 20 us | 5.0 us | ss_cold | met, schematic |
-| Divider ratio after the supply ramp | 3.95 to 4.05 | 4.000 | all | met, schematic |
-| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | RTL | met |
-| DSB noise figure, estimate from .noise and kT/C (stretch) | at most 12 dB | 6.9 dB | ss_hot | met, schematic estimate |
-| Model agreement, alias, IIP3, closed form, rotation spur | see the specification | | | not built (model) |
-| Sequencer power, slack and routing | see the specification | | | not built (flow) |
+@RESULTS@
 
 ## Use
 
@@ -36,11 +21,11 @@ make conversion     # both ranges at the typical corner, through signoff sim
 make test           # tests of the measurement code and the sequencer
 ```
 
-`make conversion CORNER=ss_cold` runs another corner. `make signoff` runs the whole sign-off.
+`make conversion CORNER=ss_cold` runs another corner. `make layout` draws the sampler core into build/layout, `make alias` runs the transistor alias bench at all four corners and keeps its output in doc/records/alias.txt, and `make signoff` runs the whole sign-off of signoff/sakmix.toml (signoff/sakmix_core.toml holds the drawn core alone, with its DRC and LVS).
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, where each open row gives its reason.
 
-It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout with its Python module, and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Layout of the repository
 
@@ -48,7 +33,8 @@ It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and 
 |---|---|
 | spice/ | one subcircuit a file, and the top cell sakmix.spice |
 | rtl/ | the rotation sequencer and its co-simulation top |
+| layout/ | the Magic script that draws sakmix_core from its schematic |
 | benches/ | ngspice decks and the conversion-gain measurement |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
 | tests/ | tests of the measurement code, the sequencer testbench, test inputs in cases/ |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, records of the longer sweeps |
