@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim test conversion signoff clean
+.PHONY: all cosim test conversion signoff crossed clean
 
 all: cosim
 
@@ -19,6 +19,10 @@ conversion: cosim
 
 signoff: cosim
 	$(SIGNOFF) run signoff/sakmix.toml
+
+# block benches at the crossed corners, outside ci; JOBS sets the parallel runs
+crossed: cosim
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build
