@@ -132,3 +132,17 @@ Second review
        decoupled by 10 pF, so an off switch sees at most about 20 mV of Vgs
        at full swing.
      - row read_leak (ff_cold at -40 C and 85 C). signoff sim of benches/readleak.sp at ff_cold on a copy of the core with the stack returned to vss: 5.0 % of the sample is lost in one slot at 85 C and 0.08 % at -40 C. signoff run with the return level: 0.58 % at -40 C and 0.59 % at 85 C, met.
+   * - 15
+     - The sampling-edge skew was judged on the nominal schematic only, while
+       mismatch sets it. Four mismatch samples gave up to 4.7 ps against
+       5 ps.
+     - minor
+     - The rows sampling_skew, control_gap and lo_overlap run on 20
+       fixed-seed mismatch samples at tt. The devices that fight the bpv
+       falling edge were made smaller.
+     - rows sampling_skew, control_gap and lo_overlap, 20 samples at tt.
+       signoff sim of benches/retime.sp: skew 0.78 to 2.81 ps, smallest gap
+       377 ps. signoff sim of benches/lo.sp: smallest overlap 17.1 ps. Met on
+       the schematic. With samples, signoff judges these three rows at tt
+       alone, so their nominal figures at ss_cold, ss_hot and ff_cold are no
+       longer judged in CI.

@@ -41,6 +41,9 @@ RST falling to INT rising, same capacitor       414 ps    3444 ps
 Smallest control gap                            370 ps    399 ps
 ==============================================  ========  =========
 
+After the change the gap is 797 ps at ss_cold and 280 ps at ff_cold, with
+the smallest control gap at 605 ps and 238 ps (same bench, schematic).
+
 What remains is the clock-to-output delay of the phase register and four
 gates to the INT net, against three gates from the clock to BPV. A wider INT
 driver (2/4 um with a 1/2 um pre-driver) took 53 ps off the gap for 4.4 uW,
