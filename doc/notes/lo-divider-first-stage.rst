@@ -26,3 +26,19 @@ The operating point of this bench failed to converge at ss_cold until the
 deck set ``rshunt=1e9``, because the TSPC stacks leave internal nodes with
 no DC path. The 1 Gohm shunts carry about 1 nA and do not change the
 figures.
+
+Present LO buffer
+-----------------
+
+The check above ran on the first LO buffer. With the present
+``sakmix_lobuf`` driving the divider, ``benches/divider.sp`` at ss_cold gives
+a ratio of 4.000 with the LO at 2.4, 3.0 and 3.3 GHz, but at 3.6 GHz clk has
+no rising edge at all in the 50 ns window. The buffer's lo_clk output then
+swings only from -0.07 V to 0.66 V on the 1.08 V supply, so the first
+flip-flop never toggles. The divider's 3.6 GHz margin at ss_cold is therefore
+not met with this buffer. It needs a stronger lo_clk driver in the buffer or
+a lighter clock load in the first flip-flop, and no run has yet separated the
+two.
+The ratios come from ``signoff sim benches/crossed.toml divider --corner
+ss_cold --at flo=...`` on the schematic, and the lo_clk swing from a copy of
+the same deck with its waveforms saved.
