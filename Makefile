@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim test conversion alias signoff layout clean
+.PHONY: all cosim test conversion alias crossed signoff layout clean
 
 CORNERS = tt,ss_cold,ss_hot,ff_cold
 
@@ -37,6 +37,10 @@ alias: cosim
 
 signoff: cosim
 	$(SIGNOFF) run signoff/sakmix.toml
+
+# block benches at the crossed corners, outside ci; JOBS sets the parallel runs
+crossed: cosim
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build
