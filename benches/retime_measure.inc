@@ -21,14 +21,10 @@ end
 let skew_ps = (maximum(offsets) - minimum(offsets))*1e12
 print skew_ps
 
-* non-overlap gaps and the hand-over to the next capacitor, one rotation
-* rst may fall as early as the slot before int rises, so its search starts
-* two slots ahead of the sampling edge
+* non-overlap gaps, one rotation
 foreach cap 0 1 2 3
-  let next_cap = ($cap + 1) - 4*floor(($cap + 1)/4)
-  set following = "$&next_cap"
   meas tran sample when v(bpv$cap)=$&level fall=1 td=$&tstart
-  let open_from = sample - 2*slot - 1n
+  let open_from = sample - slot - 0.5n
   let sample_from = sample - 0.5n
   let read_from = sample + slot - 0.5n
   meas tran rst_off when v(rst$cap)=$&level fall=1 td=$&open_from
@@ -40,7 +36,6 @@ foreach cap 0 1 2 3
   meas tran rst_on when v(rst$cap)=$&level rise=1 td=$&read_from
   meas tran bpv_on when v(bpv$cap)=$&level rise=1 td=$&read_from
   meas tran adc_rise when v(adc_clk)=$&half rise=1 td=$&read_from
-  meas tran next_on when v(int$following)=$&level rise=1 td=$&sample_from
 
   * a failed measure leaves no vector behind, so nothing stale is printed
   let gap_ps = (int_on - rst_off)*1e12
@@ -63,9 +58,7 @@ foreach cap 0 1 2 3
   unlet gap_ps
   let adc_lead_ps = (rd_off - adc_rise)*1e12
   print adc_lead_ps
-  let handover_ps = (next_on - bpv_off)*1e12
-  print handover_ps
-  unlet next_cap adc_lead_ps handover_ps sample rst_off int_on bpv_off int_off rd_on rd_off rst_on bpv_on adc_rise next_on
+  unlet adc_lead_ps sample rst_off int_on bpv_off int_off rd_on rd_off rst_on bpv_on adc_rise
 end
 
 * adc_clk rate over four slots

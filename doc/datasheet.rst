@@ -79,22 +79,38 @@ Output timing
 
 A read slot lasts one output period (3.33 ns). adc_clk rises at the end of
 each read slot, and the ADC samples out_p - out_n on that edge. The output
-holds within 0.1 % of the output tone's amplitude for at least @HOLD@ after
-the rising edge (worst case over both ranges and the four corners), after
-which the next capacitor's read begins and the output moves. The ADC must
-therefore sample within that time of the edge it receives.
+holds within 0.1 % of the output tone's amplitude for a time after the rising
+edge, after which the next capacitor's read begins and the output moves. The
+ADC must sample within that time of the edge it receives. The output_hold row
+holds it to at least 100 ps in both ranges at every corner. The last run of
+the present sakmix_retime gave at least 235 ps at tt and 440 ps at ss_hot
+(``signoff sim`` of the conversion bench on commit e6289b5, schematic core
+with estimated loads and the earlier 18 um LO switches). A retime variant
+that moved RST closer to the hand-over cut this to 2 ps at the slow corners
+and was withdrawn (``doc/notes/retime-handover-hold.rst``).
 
 Performance
 -----------
 
-The figures below come from @RUN@ on the extracted core. The tone sits
+The figures below come from ``signoff run signoff/sakmix.toml`` inside
+``.ci/run`` on a clean clone of commit 97cb944, on the extracted core. That
+commit carried the withdrawn retime variant, so the next sign-off of these
+sources replaces them. The tone sits
 1/32 of the output rate above the LO, and the source has a 10 mV EMF behind
 50 ohm (about 3.5 mV at the port). The gain is the differential output at the
 adc_clk instants over the RF port voltage, fitted over 32 samples after 16 of
 settling. The alias tone sits one output rate higher and is fitted the same
 way.
 
-@GAINTABLE@
+==========  ========  ========  ========  ========  =========================
+Figure      tt        ss_cold   ss_hot    ff_cold   Limit
+==========  ========  ========  ========  ========  =========================
+Gain, 2.4   24.05 dB  22.16 dB  21.03 dB  26.10 dB  at least 18 dB
+Gain, 1.2   25.55 dB  24.47 dB  23.26 dB  27.38 dB  at least 18 dB
+Step        1.50 dB   2.31 dB   2.22 dB   1.28 dB   at most 3 dB (stretch 1)
+Alias, 2.4                                @AF1@  at least 25 dB
+Alias, 1.2                                @AF2@  at least 25 dB
+==========  ========  ========  ========  ========  =========================
 
 The gain step misses the 1 dB stretch goal. The alias rejection is held on
 transistors at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
@@ -105,7 +121,39 @@ on the real-number model, which is not built yet.
 The noise figure is an estimate from ``.noise`` of the transconductor, with
 the white noise folded from the odd LO harmonics, plus the kT/C of Cr.
 
-@WORSTTABLE@
+The rows below come from ``signoff run`` inside ``.ci/run`` on a clean clone
+of commit 65b6b5c, which has the present blocks (its gain benches ran past
+their time limit on a loaded machine and gave no figure).
+
+=====================================  ====================  ==================
+Figure (worst corner)                  Value                 Limit or budget
+=====================================  ====================  ==================
+Bias loop phase margin                 91.3 deg (ss_cold)    at least 45 deg
+Bias settling after supply ramp        5.09 us (ss_cold)     at most 20 us
+Divider ratio after supply ramp        4.000                 3.95 to 4.05
+Transconductor saturation margin       62.6 mV (ss_cold)     cascodes 60 mV
+                                       21.6 mV (ss_hot)      inputs 15 mV
+LO switch resistance                   91.7 ohm (ss_hot)     at most 100 ohm
+LO gate high level                     1.41 V (ff_cold)      at most 1.45 V
+LO gate edges, 20-80 %                 27.4 ps (ss_hot)      at most 35 ps
+LO overlap at the switch threshold     16.6 ps (ff_cold)     at least 10 ps
+Sampling-edge skew, nominal            0.15 ps (ss_cold)     at most 5 ps
+Non-overlap of one capacitor           229 ps (ff_cold)      at least 50 ps
+X level                                0.50 to 0.60 V        0.35 to 0.73 V
+Follower current-source Vds            0.32 V (ss_cold)      at least 0.3 V
+Read of a -0.1 V sample, ff, 85 C      0.71 % lost           at most 1 %
+DSB noise figure estimate (stretch)    6.62 dB (ss_hot)      at most 12 dB
+Cp at X and X'                         309 fF (ss_cold)      budget 190 fF
+Rp at X, 100 MHz                       1.05 kohm (ss_hot)    budget 2.2 kohm
+Charge lost per LO cycle               4.3 % (ss_cold)       budget 2.7 %
+=====================================  ====================  ==================
+
+Under mismatch, 20 fixed-seed samples at tt of the retime bench gave a
+sampling skew of 0.90 to 4.70 ps, and of the LO bench an overlap of at least
+17.1 ps (``signoff sim`` with ``--samples 20``, schematic). The differential
+output offset, from 20 samples of a whole-mixer bench at tt, was -4.3 to
++5.4 mV against a limit of 18 mV (``signoff sim benches/offset.toml``, on the
+retime variant since withdrawn).
 
 The rows on Cp, Rp and the charge lost per LO cycle miss the budgets of the
 plan, and stand in ``signoff/pending``. The alias rows on transistors are met
@@ -121,8 +169,9 @@ Conversion
 
 The differential output sampled at the rising edges of adc_clk, at tt, with a
 tone 1/32 of the output rate above the LO at the RF port. The shaded record is
-the one the gain is fitted over. The waveforms come from @RUN@ at tt on the
-extracted core, and ``doc/plots.py`` draws the plot.
+the one the gain is fitted over. The waveforms come from ``signoff sim signoff/sakmix.toml conversion`` at tt
+on the first schematic, before the changes for the alias, and
+``doc/plots.py`` draws the plot.
 
 Layout of the sampler core
 --------------------------
@@ -135,7 +184,7 @@ about the centre row, which carries X' between the two LO switches, the
 stack-return divider and its decoupling. Each path holds its eight Cr halves
 in a 2 by 4 common-centroid pattern, with Ch at the ends of the lower row and
 the vcm decoupling at the ends of the upper row, so that every half has a MIM
-neighbour at the same spacing. @COREFIGS@ ``doc/layout_png.py`` draws the
+neighbour at the same spacing. The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its schematic in LVS, and its X' carries 48 fF with the LO switches off (``signoff sim`` of ``signoff/sakmix_core.toml``, core_xp, ss_hot). ``doc/layout_png.py`` draws the
 picture from the built GDS.
 
 Open items

@@ -219,4 +219,4 @@ unless a ``signoff sim`` run is named.
        return loss.
      - minor
      - Mismatch samples on the skew; the return loss is in the datasheet.
-     - rows sampling_skew_mismatch, control_gap_mismatch and lo_overlap_mismatch on 20 fixed-seed samples at tt, beside the nominal rows at every corner. signoff sim of benches/retime.sp with 20 samples: skew 0.78 to 2.81 ps, smallest gap 377 ps; of benches/lo.sp: smallest overlap 17.1 ps; met on the schematic (the devices that fight the sampling edge were made smaller, see ``doc/notes/seq-sampling-skew.rst``). Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet.
+     - rows sampling_skew_mismatch, control_gap_mismatch and lo_overlap_mismatch on 20 fixed-seed samples at tt, beside the nominal rows at every corner. signoff sim of benches/retime.sp with 20 samples: skew 0.90 to 4.70 ps, met on the schematic but within 0.3 ps of the budget; of benches/lo.sp: smallest overlap 17.1 ps. Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet.

@@ -67,17 +67,17 @@ Xqb q qb vdd vss sakmix_retime_inv wn=0.3u wp=0.6u
 Xslavefb qb s1 cb ck vdd vss sakmix_retime_tg
 .ends sakmix_retime_dff
 
-* controls of one capacitor; q is its own retimed phase, previous and next
-* those of the capacitors before and after it, and the feedback from the
-* loaded nets keeps the switches of one capacitor from overlapping
-.subckt sakmix_retime_ctrl ck previous q next next_held int bpv rd rst vdd vss
+* controls of one capacitor; q is its own retimed phase, next that of the
+* capacitor after it, and the feedback from the loaded nets keeps the switches
+* of one capacitor from overlapping
+.subckt sakmix_retime_ctrl ck q next next_held int bpv rd rst vdd vss
 
 * bpv falls on the clock edge that raises next, which is the sampling edge
 * the edge is taken from ck through three wide stages rather than through the
 * register, because the sampling skew between capacitors is set by mismatch
-Xbpv_gate ck next_held next rd bpv_a vdd vss sakmix_retime_aoi211 wn=4u wp=0.5u
+Xbpv_gate ck next_held next rd bpv_a vdd vss sakmix_retime_aoi211 wn=4u wp=1u
 Xbpv_pre bpv_a bpv_b vdd vss sakmix_retime_inv wn=1u wp=8u ng=2
-Xbpv_out bpv_b bpv vdd vss sakmix_retime_inv wn=8u wp=2u ng=2
+Xbpv_out bpv_b bpv vdd vss sakmix_retime_inv wn=8u wp=4u ng=2
 
 * int holds until bpv is off
 * next_held is next as kept by the master latch of its register, which stays
@@ -85,7 +85,7 @@ Xbpv_out bpv_b bpv vdd vss sakmix_retime_inv wn=8u wp=2u ng=2
 Xint_hold next_held bpv q int_hold_n vdd vss sakmix_retime_aoi21
 Xint_gate int_hold_n rst int_a vdd vss sakmix_retime_nor2
 Xint_pre int_a int_b vdd vss sakmix_retime_inv wn=0.5u wp=1u
-Xint_out int_b int vdd vss sakmix_retime_inv wn=1.5u wp=3u
+Xint_out int_b int vdd vss sakmix_retime_inv wn=2u wp=4u
 
 * rd waits for int, bpv and rst to be off
 Xrd_free int bpv rst rd_free vdd vss sakmix_retime_nor3
@@ -93,19 +93,17 @@ Xrd_gate next rd_free rd_n vdd vss sakmix_retime_nand2
 Xrd_out rd_n rd vdd vss sakmix_retime_inv wn=1.2u wp=2.4u
 
 * rst waits for int and rd to be off
-* rst falls a slot before int rises, so that int follows the sampling edge of
-* the capacitor before without waiting for the loaded rst net
-Xrst_idle previous q next rst_idle vdd vss sakmix_retime_nor3 wn=0.3u wp=1u
+Xrst_idle q next rst_idle vdd vss sakmix_retime_nor2
 Xrst_free int rd rst_free vdd vss sakmix_retime_nor2
 Xrst_gate rst_idle rst_free rst_n vdd vss sakmix_retime_nand2 wn=1.5u wp=1.5u
-Xrst_out rst_n rst vdd vss sakmix_retime_inv wn=2.5u wp=5u ng=2
+Xrst_out rst_n rst vdd vss sakmix_retime_inv wn=3u wp=6u ng=2
 .ends sakmix_retime_ctrl
 
 .subckt sakmix_retime clk ph0 ph1 ph2 ph3 adc_en int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 adc_clk vdd vss
 
 * clock buffer
 Xclk_in clk cb vdd vss sakmix_retime_inv wn=1u wp=2u
-Xclk_buf cb ck vdd vss sakmix_retime_inv wn=1.5u wp=5u
+Xclk_buf cb ck vdd vss sakmix_retime_inv wn=2u wp=5u
 
 * phase register
 Xreg0 ph0 ck cb q0 held0 vdd vss sakmix_retime_dff
@@ -113,10 +111,10 @@ Xreg1 ph1 ck cb q1 held1 vdd vss sakmix_retime_dff
 Xreg2 ph2 ck cb q2 held2 vdd vss sakmix_retime_dff
 Xreg3 ph3 ck cb q3 held3 vdd vss sakmix_retime_dff
 
-Xctrl0 ck q3 q0 q1 held1 int0 bpv0 rd0 rst0 vdd vss sakmix_retime_ctrl
-Xctrl1 ck q0 q1 q2 held2 int1 bpv1 rd1 rst1 vdd vss sakmix_retime_ctrl
-Xctrl2 ck q1 q2 q3 held3 int2 bpv2 rd2 rst2 vdd vss sakmix_retime_ctrl
-Xctrl3 ck q2 q3 q0 held0 int3 bpv3 rd3 rst3 vdd vss sakmix_retime_ctrl
+Xctrl0 ck q0 q1 held1 int0 bpv0 rd0 rst0 vdd vss sakmix_retime_ctrl
+Xctrl1 ck q1 q2 held2 int1 bpv1 rd1 rst1 vdd vss sakmix_retime_ctrl
+Xctrl2 ck q2 q3 held3 int2 bpv2 rd2 rst2 vdd vss sakmix_retime_ctrl
+Xctrl3 ck q3 q0 held0 int3 bpv3 rd3 rst3 vdd vss sakmix_retime_ctrl
 
 * adc clock gate
 * the enable is latched while clk is low, so adc_clk only ever passes whole
@@ -126,7 +124,7 @@ Xlatch_en en_q en_l1 cb ck vdd vss sakmix_retime_tg
 Xlatch_inv en_l1 en_l_n vdd vss sakmix_retime_inv wn=0.3u wp=0.6u
 Xlatch_fb en_l_n en_l vdd vss sakmix_retime_inv wn=0.3u wp=0.6u
 Xlatch_hold en_l en_l1 ck cb vdd vss sakmix_retime_tg
-Xadc_gate cb en_l_n adc_a vdd vss sakmix_retime_nor2 wn=0.5u wp=1u
+Xadc_gate cb en_l_n adc_a vdd vss sakmix_retime_nor2 wn=0.5u wp=2u
 Xadc_pre adc_a adc_b vdd vss sakmix_retime_inv wn=0.5u wp=1u
 Xadc_out adc_b adc_clk vdd vss sakmix_retime_inv wn=1u wp=2u
 .ends sakmix_retime

@@ -11,11 +11,9 @@
 .param rst_off=100p int_on=200p bpv_off=400p int_off=470p rd_on=560p
 .param rd_off=300p rst_on=380p bpv_on=350p adc_rise=150p
 
-* shifts of single sampling edges, a switch for a missing rd edge, and an
-* earlier end of reset
+* shifts of single sampling edges and a switch for a missing rd edge
 .param shift0=0 shift1=0 shift2=0 shift3=0
 .param rd2_high=1.2
-.param rst_lead=0
 
 vsup vdd 0 1.2
 vretime vdd_rt 0 1.2
@@ -28,7 +26,7 @@ vadc adc_clk 0 pulse(0 1.2 {t0+adc_rise-ramp/2} {ramp} {ramp} 1n {slot})
 vint int 0 pulse(0 1.2 {start+int_on} {ramp} {ramp} {slot+int_off-int_on-ramp} {rotation})
 vbpv bpv 0 pulse(1.2 0 {start+slot+bpv_off+shift} {ramp} {ramp} {slot+bpv_on-bpv_off-shift-ramp} {rotation})
 vrd rd 0 pulse(0 {rd_high} {start+slot+rd_on} {ramp} {ramp} {slot+rd_off-rd_on-ramp} {rotation})
-vrst rst 0 pulse(1.2 0 {start+rst_off-rst_lead+(rst_lead > 0 ? rotation : 0)} {ramp} {ramp} {2*slot+rst_on-rst_off+rst_lead-ramp} {rotation})
+vrst rst 0 pulse(1.2 0 {start+rst_off} {ramp} {ramp} {2*slot+rst_on-rst_off-ramp} {rotation})
 .ends capacitor_controls
 
 xcap0 int0 bpv0 rd0 rst0 capacitor_controls start={t0} shift={shift0}

@@ -53,7 +53,6 @@ expect nominal skew_ps 0 0.1 1
 expect nominal adc_lead_ps 165 0.5 4
 expect nominal adc_clk_mhz 300 0.1 1
 expect nominal power_mw 0.4 0.001 1
-expect nominal handover_ps -190 0.5 4
 
 run_case late_then_early "shift1=2p shift3=-3p"
 expect late_then_early skew_ps 5 0.1 1
@@ -61,14 +60,6 @@ run_case early_then_late "shift1=-3p shift3=2p"
 expect early_then_late skew_ps 5 0.1 1
 run_case reference_late "shift0=4p"
 expect reference_late skew_ps 4 0.1 1
-awk '$1 == "handover_ps" { printf "%.0f\n", $3 }' "$out/reference_late.log" | sort -n | tr '\n' ' ' | grep -qx -- '-194 -190 -190 -190 ' \
-  && echo "reference_late handover_ps: ok" || { echo "reference_late handover_ps: miss"; misses=$((misses + 1)); }
-
-run_case early_reset "rst_lead=3.3333n"
-for gap in 3443.3 70 100 170 90 60; do
-  awk -v g="$gap" '$1 == "gap_ps" && ($3 - g) ^ 2 < 0.25 { n++ } END { exit n == 4 ? 0 : 1 }' "$out/early_reset.log" \
-    && echo "early_reset gap_ps $gap: ok" || { echo "early_reset gap_ps $gap: miss"; misses=$((misses + 1)); }
-done
 
 run_case missing_read "rd2_high=0"
 expect_failure missing_read
