@@ -28,7 +28,7 @@ First review
      - Each Cr is two 4 pF halves read stacked in series from a quiet return
        level, which doubles the sampled voltage. Cr is 8 pF, Ch 11.2 pF.
      - conversion and the project's rows cp_total, rp and leak_lambda at
-       every corner. signoff run with the extracted core: gain @GAINWORST@; cp_total 309 fF, rp 1.05 kohm and leak_lambda 4.3 % miss their budgets and stand in signoff/pending (case 15 below).
+       every corner. signoff run with the extracted core: gain 21.0 dB worst (ss_hot, run of commit 97cb944); cp_total 309 fF, rp 1.05 kohm and leak_lambda 4.3 % miss their budgets and stand in signoff/pending (case 15 below).
    * - 2
      - A minimum-length LO switch with its gate at 1.08 V has 8.6 kohm um at
        ss_cold, so a 100 ohm switch would triple Cp.
@@ -40,14 +40,14 @@ First review
      - serious
      - The slow corners carry cap wcs, and the budget takes Cr and Ch 10 %
        high.
-     - conversion at ss_cold and ss_hot. @GAINSS@
+     - conversion at ss_cold and ss_hot. signoff run of commit 97cb944, extracted core: 22.2 dB at ss_cold and 21.0 dB at ss_hot (high range), met.
    * - 4
      - Latches on the LO phases could not hold the INT edges inside one LO
        half-period over corners, so a capacitor would gain or lose an LO pulse.
      - serious
      - No LO-phase latches. Every control comes from registers on the divided
        clock, so each window is exactly N LO periods.
-     - rows sampling_skew and control_gap at every corner and on 20 mismatch samples at tt. @SKEWGAP@
+     - rows sampling_skew and control_gap at every corner and on 20 mismatch samples at tt. signoff run of commit 65b6b5c: skew 0.15 ps worst, smallest gap 229 ps (ff_cold), met; the mismatch samples are in case 22.
    * - 5
      - A half-cycle hand-off from the sequencer had 0.1 ns of slack, and the
        zero-delay co-simulation would never show a miss.
@@ -212,7 +212,7 @@ unless a ``signoff sim`` run is named.
      - serious
      - A row on the time out_p - out_n holds within 0.1 % of the output tone
        after each adc_clk rising edge. The datasheet gives the valid window.
-     - row output_hold at every corner, both ranges. @HOLD@
+     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. The present sources get their figure from the next sign-off.
    * - 22
      - The datasheet gave the nominal sampling skew (0.15 ps), where four
        mismatch samples gave up to 4.7 ps, and did not state the input
