@@ -108,8 +108,8 @@ Figure      tt        ss_cold   ss_hot    ff_cold   Limit
 Gain, 2.4   24.05 dB  22.16 dB  21.03 dB  26.10 dB  at least 18 dB
 Gain, 1.2   25.55 dB  24.47 dB  23.26 dB  27.38 dB  at least 18 dB
 Step        1.50 dB   2.31 dB   2.22 dB   1.28 dB   at most 3 dB (stretch 1)
-Alias, 2.4                                @AF1@  at least 25 dB
-Alias, 1.2                                @AF2@  at least 25 dB
+Alias, 2.4                                25.99 dB   at least 25 dB
+Alias, 1.2                                27.21 dB   at least 25 dB
 ==========  ========  ========  ========  ========  =========================
 
 The gain step misses the 1 dB stretch goal. The alias rejection is held on

@@ -99,7 +99,7 @@ First review
      - The LO buffer was budgeted at 1.5 mW.
      - minor
      - 4 mW for the LO buffer, 9.5 mW in total.
-     - power at tt. @POWER@
+     - power at tt. The power bench ran past its time limit in both runs of this work, on a loaded machine; the first circuit drew 9.2 mW at tt.
 
 Second review
 -------------
@@ -162,7 +162,7 @@ unless a ``signoff sim`` run is named.
        ``doc/notes/alias-leak.rst``.
      - rows alias_high_transistors and alias_low_transistors at ff_cold, and
        ``make alias`` at all four corners (``doc/records/alias.txt``).
-       @ALIAS@
+       signoff run of commit 97cb944, extracted core: 25.99 dB (2.4 GHz) and 27.21 dB (1.2 GHz) at ff_cold, met, short of the 26.5 dB aim on the schematic and the 27 dB goal with the extracted core. signoff sim at ff_cold on commit e6289b5 (schematic core): 26.3 and 27.3 dB. ``make alias`` has not yet been run to its end.
    * - 16
      - The PMOS of the transconductor had 13 mV of saturation margin at
        ss_hot, and no row watched it, while the IIP3 test swings X.

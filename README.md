@@ -20,9 +20,9 @@ Figures from the sign-off benches of these sources, with the sampler core drawn 
 | Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 21.03 dB | ss_hot | met, extracted core |
 | Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 23.26 dB | ss_hot | met, extracted core |
 | Gain step between the ranges | at most 3 dB (stretch 1 dB) | 2.31 dB | ss_cold | met, stretch missed, extracted core |
-| Alias rejection on transistors, 2.4 GHz LO | at least 25 dB | @AH@ | ff_cold | @AHS@ |
-| Alias rejection on transistors, 1.2 GHz LO | at least 25 dB | @AL@ | ff_cold | @ALS@ |
-| Analog power, 2.4 GHz LO | at most 15 mW | @PW@ | tt | @PWS@ |
+| Alias rejection on transistors, 2.4 GHz LO | at least 25 dB | 25.99 dB | ff_cold | met, extracted core |
+| Alias rejection on transistors, 1.2 GHz LO | at least 25 dB | 27.21 dB | ff_cold | met, extracted core |
+| Analog power, 2.4 GHz LO | at most 15 mW | | tt | not measured in either run: the power bench ran past its time limit on a loaded machine; the first circuit drew 9.2 mW |
 | Bias loop phase margin | at least 45 deg | 91.3 deg | ss_cold | met, schematic |
 | Bias settling after the supply ramp | at most 20 us | 5.09 us | ss_cold | met, schematic |
 | Divider ratio after the supply ramp | 3.95 to 4.05 | 4.000 | all | met, schematic |
