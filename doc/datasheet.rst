@@ -82,12 +82,12 @@ each read slot, and the ADC samples out_p - out_n on that edge. The output
 holds within 0.1 % of the output tone's amplitude for a time after the rising
 edge, after which the next capacitor's read begins and the output moves. The
 ADC must sample within that time of the edge it receives. The output_hold row
-holds it to at least 100 ps in both ranges at every corner. The last run of
-the present sakmix_retime gave at least 235 ps at tt and 440 ps at ss_hot
-(``signoff sim`` of the conversion bench on commit e6289b5, schematic core
-with estimated loads and the earlier 18 um LO switches). A retime variant
-that moved RST closer to the hand-over cut this to 2 ps at the slow corners
-and was withdrawn (``doc/notes/retime-handover-hold.rst``).
+holds it to at least 100 ps in both ranges at every corner. Earlier runs of the present sakmix_retime gave
+at least 235 ps at tt and 440 ps at ss_hot (``signoff sim`` of the conversion
+bench on commit e6289b5, schematic core), but the last run at ss_cold on these
+sources gave only 8 ps at most edges (``signoff sim`` of the conversion bench,
+extracted core), so the row is not met at the slow corners and stands in
+``signoff/pending``.
 
 Performance
 -----------

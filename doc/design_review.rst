@@ -212,7 +212,7 @@ unless a ``signoff sim`` run is named.
      - serious
      - A row on the time out_p - out_n holds within 0.1 % of the output tone
        after each adc_clk rising edge. The datasheet gives the valid window.
-     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. The present sources get their figure from the next sign-off.
+     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. On the present sources, ``signoff sim`` of the conversion bench at ss_cold gave 8 to 10 ps at most edges, so the row stands in signoff/pending.
    * - 22
      - The datasheet gave the nominal sampling skew (0.15 ps), where four
        mismatch samples gave up to 4.7 ps, and did not state the input

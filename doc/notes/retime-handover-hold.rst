@@ -24,6 +24,8 @@ Fix
 ---
 
 The change was taken back, so RST stays on for slots k+2 and k+3 as before,
+although a later run of the earlier retime at ss_cold also moved the output
+within 8 to 10 ps of most edges, so the change may not be the whole cause,
 and the hand-over gap and the retime power of the earlier netlist stand in
 ``signoff/pending``. A hand-over fix must keep the RST edges away from the
 adc_clk edge, and the output_hold row checks it.
