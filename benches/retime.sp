@@ -1,4 +1,4 @@
-* sakmix_retime with the co-simulated sequencer, core switch loads
+* sakmix_retime with the co-simulated sequencer, driving the core
 
 .param range_hi=1
 .param fclk={range_hi > 0.5 ? 600e6 : 300e6}
@@ -41,22 +41,33 @@ xbuf_ph3 ph3 ph3_a vdd vss sg13g2_buf_1
 
 xdut clk ph0 ph1 ph2 ph3 adc_en int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 adc_clk vdd_rt vss sakmix_retime
 
-* core switch gates of both paths, channels at vcm, and 40 fF of wire per
-* control
-.subckt switch_load int bpv rd rst vcm vss
-xint int vcm vcm vss sg13_lv_nmos w=200u l=0.13u ng=40 ad=60p as=60p pd=224u ps=224u
-xbpv bpv vcm vcm vss sg13_lv_nmos w=200u l=0.13u ng=40 ad=60p as=60p pd=224u ps=224u
-xrst rst vcm vcm vss sg13_lv_nmos w=320u l=0.13u ng=64 ad=96p as=96p pd=358u ps=358u
-xrd rd vcm vcm vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=18p as=18p pd=67u ps=67u
-cint int vss 40f
-cbpv bpv vss 40f
-crst rst vss 40f
-crd rd vss 40f
-.ends switch_load
-xload0 int0 bpv0 rd0 rst0 vcm vss switch_load
-xload1 int1 bpv1 rd1 rst1 vcm vss switch_load
-xload2 int2 bpv2 rd2 rst2 vcm vss switch_load
-xload3 int3 bpv3 rd3 rst3 vcm vss switch_load
+* the drawn core as its load, so each control sees the gates of its switches
+* and the wiring of the extraction; the switches sit at their working levels,
+* with X at vcm, the lo switches on and the read buses on the followers' gates
+vlo lo_on 0 {vdd}
+vrng range_hi 0 {range_hi*vdd}
+xcore vcm lo_on lo_on int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 vcm read_p read_n range_hi vdd vss sakmix_core
+* follower gate, 40 um by 0.13 um
+cread_p read_p vss 60f
+cread_n read_n vss 60f
+
+* wire from the retime drivers to the core, as in the top cell
+cwi0 int0 vss 40f
+cwi1 int1 vss 40f
+cwi2 int2 vss 40f
+cwi3 int3 vss 40f
+cwb0 bpv0 vss 40f
+cwb1 bpv1 vss 40f
+cwb2 bpv2 vss 40f
+cwb3 bpv3 vss 40f
+cwd0 rd0 vss 40f
+cwd1 rd1 vss 40f
+cwd2 rd2 vss 40f
+cwd3 rd3 vss 40f
+cwr0 rst0 vss 40f
+cwr1 rst1 vss 40f
+cwr2 rst2 vss 40f
+cwr3 rst3 vss 40f
 
 * the adc input is not specified yet
 cadc adc_clk vss 50f

@@ -44,7 +44,10 @@ let loop_phase = 180 / pi * cph(loop)
 meas ac loop_gain_db find vdb(loop) at=1k
 meas ac crossover_hz when loop_mag=1 fall=1
 meas ac phase_at_crossover find loop_phase when loop_mag=1 fall=1
-let phase_margin_deg = 180 + phase_at_crossover
+* the phase lag at crossover, taken into (-360, 0] degrees, so that a loop whose
+* low-frequency gain is negative (positive feedback) gives a negative margin
+let phase_lag = phase_at_crossover - 360*ceil(phase_at_crossover/360)
+let phase_margin_deg = 180 + phase_lag
 let crossover_mhz = crossover_hz / 1e6
 print crossover_mhz phase_margin_deg
 .endc

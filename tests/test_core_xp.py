@@ -1,25 +1,19 @@
 import pathlib
-import re
-import subprocess
 
 import pytest
+
+import standin_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "core_xp.sp"
 STANDINS = ROOT / "tests" / "cases" / "core_xp_standins.spice"
 
 
-
 def run_deck(tmp_path, cell, standins=STANDINS):
     """benches/core_xp.sp with a stand-in in place of the core, as signoff would supply the cell: (return code, cp_ff or None)."""
-    text = DECK.read_text()
-    text = text.replace(".include spice/sakmix_core.spice", f".include {standins}\n.param vdd=1.2")
-    text = re.sub(r"\bsakmix_core$", cell, text, flags=re.M)
-    deck = tmp_path / "deck.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.search(r"^cp_ff\s*=\s*(\S+)", done.stdout, re.M)
-    return done.returncode, float(found[1]) if found else None
+    text = standin_deck.with_standin(DECK, ".include spice/sakmix_core.spice", standins, cell, "sakmix_core")
+    code, figures = standin_deck.run(tmp_path, text)
+    return code, figures["cp_ff"][0] if "cp_ff" in figures else None
 
 
 def test_known_load_reads_its_capacitance(tmp_path):

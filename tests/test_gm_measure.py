@@ -1,32 +1,20 @@
-import cmath
 import math
-import os
 import pathlib
-import re
-import subprocess
 
 import pytest
+
+import standin_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "gm.sp"
 STANDINS = ROOT / "tests" / "cases" / "gm_standins.spice"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def run_deck(tmp_path, cell, deck=DECK):
     """benches/gm.sp with a stand-in in place of the transconductor, at the typical corner: (return code, figures by name)."""
-    osdi = KIT / "osdi"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi / 'psp103.osdi'}'\n")
-    text = deck.read_text()
-    text = text.replace(".include spice/sakmix_gm.spice",
-                        f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt\n.include {STANDINS}\n.param vdd=1.2")
-    text = re.sub(r"\bsakmix_gm$", cell, text, flags=re.M)
-    (tmp_path / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return done.returncode, figures
+    header = f".lib {standin_deck.KIT / 'models' / 'cornerMOSlv.lib'} mos_tt\n.param vdd=1.2"
+    text = standin_deck.with_standin(deck, ".include spice/sakmix_gm.spice", STANDINS, cell, "sakmix_gm", header)
+    return standin_deck.run(tmp_path, text, timeout=120, kit_models=True)
 
 
 def held_current_ms(frequency):

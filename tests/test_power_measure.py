@@ -1,9 +1,9 @@
 import pathlib
-import re
-import subprocess
 
 import numpy
 import pytest
+
+import standin_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "power.sp"
@@ -11,15 +11,12 @@ STANDINS = ROOT / "tests" / "cases" / "power_standins.spice"
 
 
 def run_deck(tmp_path, text):
-    (tmp_path / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.search(r"^analog_mw\s*=\s*(\S+)", done.stdout, re.M)
-    return done.returncode, float(found[1]) if found else None
+    code, figures = standin_deck.run(tmp_path, text)
+    return code, figures["analog_mw"][0] if "analog_mw" in figures else None
 
 
 def deck_with(cell, vdd=1.2):
-    text = DECK.read_text().replace(".include spice/sakmix.spice", f".include {STANDINS}\n.param vdd={vdd}")
-    return re.sub(r"\bsakmix$", cell, text, flags=re.M)
+    return standin_deck.with_standin(DECK, ".include spice/sakmix.spice", STANDINS, cell, "sakmix", f".param vdd={vdd}")
 
 
 def expected_mw(vdd):

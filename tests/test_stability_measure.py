@@ -1,26 +1,20 @@
 import math
 import pathlib
-import re
-import subprocess
 
 import numpy
 import pytest
+
+import standin_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stability.sp"
 STANDINS = ROOT / "tests" / "cases" / "stability_standins.spice"
 
 
-def run_deck(tmp_path, cell, deck=DECK):
+def run_deck(tmp_path, cell, standins=STANDINS):
     """benches/stability.sp with a stand-in in place of the transconductor: (return code, figures by name)."""
-    text = deck.read_text().replace(".include spice/sakmix_gm.spice", f".include {STANDINS}\n.param vdd=1.2")
-    text = re.sub(r"\bsakmix_gm$", cell, text, flags=re.M)
-    (tmp_path / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return done.returncode, figures
+    text = standin_deck.with_standin(DECK, ".include spice/sakmix_gm.spice", standins, cell, "sakmix_gm")
+    return standin_deck.run(tmp_path, text)
 
 
 def loop(gain, frequency):
@@ -55,8 +49,7 @@ def test_half_the_gain_moves_the_crossover(tmp_path):
 def test_positive_feedback_gives_no_margin(tmp_path):
     standins = tmp_path / "positive.spice"
     standins.write_text(STANDINS.read_text().replace("gn vss -1000", "gn vss 1000"))
-    deck = tmp_path / "deck_positive.sp"
-    deck.write_text(DECK.read_text().replace(".include spice/sakmix_gm.spice", f".include {standins}"))
-    code, figures = run_deck(tmp_path, "loop_known", deck=deck)
-    # the loop's phase starts at 180 degrees, so the margin falls far below the known 84 degrees or is not found
-    assert code != 0 or "phase_margin_deg" not in figures or figures["phase_margin_deg"][0] < 10
+    code, figures = run_deck(tmp_path, "loop_known", standins=standins)
+    # the loop's phase starts at 180 degrees and lags 90.5 more at crossover, so the margin is -90.5 degrees
+    assert code == 0
+    assert figures["phase_margin_deg"] == [pytest.approx(-90.5, abs=1.0)]

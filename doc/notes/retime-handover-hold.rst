@@ -25,7 +25,9 @@ Fix
 
 The change was taken back, so RST stays on for slots k+2 and k+3 as before,
 although a later run of the earlier retime at ss_cold also moved the output
-within 8 to 10 ps of most edges, so the change may not be the whole cause,
-and the hand-over gap and the retime power of the earlier netlist stand in
+within 8 to 10 ps of most edges, so the change was not the whole cause. That
+cause was found later: the retime drivers were too weak for the drawn core's
+wiring, so the output was still settling when adc_clk rose
+(``doc/notes/retime-driver-load.rst``). The hand-over gap stands in
 ``signoff/pending``. A hand-over fix must keep the RST edges away from the
 adc_clk edge, and the output_hold row checks it.

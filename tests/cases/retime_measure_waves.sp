@@ -1,6 +1,7 @@
 * ideal control waveforms with known gaps, skew, adc_clk rate and power
 * edges are 40 ps linear ramps, so a falling edge crosses 0.75 V 15 ps after
-* it starts and a rising edge 25 ps after it starts
+* it starts and a rising edge 25 ps after it starts; on rd, whose level is
+* 0.3 V, a falling edge crosses 30 ps and a rising edge 10 ps after it starts
 
 .param slot=3.3333n
 .param rotation={4*slot}

@@ -34,7 +34,7 @@ expect() {
 
 expect_failure() {
   case_name=$1
-  if grep -q "failed" "$out/$case_name.log" && [ "$(grep -c '^gap_ps = ' "$out/$case_name.log")" -lt 24 ]; then
+  if grep -q "failed" "$out/$case_name.log" && [ "$(grep -c '^gap_ps = ' "$out/$case_name.log")" -lt 28 ]; then
     echo "$case_name: measure failed as it must"
   else
     echo "$case_name: miss, a broken input gave figures"
@@ -43,14 +43,14 @@ expect_failure() {
 }
 
 run_case nominal ""
-for gap in 110 70 100 170 90 60; do
+for gap in 110 70 85 155 75 45 240; do
   awk -v g="$gap" '$1 == "gap_ps" && ($3 - g) ^ 2 < 0.25 { n++ } END { exit n == 4 ? 0 : 1 }' "$out/nominal.log" \
     && echo "nominal gap_ps $gap: ok" || { echo "nominal gap_ps $gap: miss"; misses=$((misses + 1)); }
 done
-[ "$(grep -c '^gap_ps = ' "$out/nominal.log")" -eq 24 ] \
-  && echo "nominal gap_ps count 24: ok" || { echo "nominal gap_ps count 24: miss"; misses=$((misses + 1)); }
+[ "$(grep -c '^gap_ps = ' "$out/nominal.log")" -eq 28 ] \
+  && echo "nominal gap_ps count 28: ok" || { echo "nominal gap_ps count 28: miss"; misses=$((misses + 1)); }
 expect nominal skew_ps 0 0.1 1
-expect nominal adc_lead_ps 165 0.5 4
+expect nominal adc_lead_ps 180 0.5 4
 expect nominal adc_clk_mhz 300 0.1 1
 expect nominal power_mw 0.4 0.001 1
 
@@ -63,7 +63,7 @@ expect reference_late skew_ps 4 0.1 1
 
 run_case missing_read "rd2_high=0"
 expect_failure missing_read
-run_case stuck_read "rd2_high=0.6"
+run_case stuck_read "rd2_high=0.25"
 expect_failure stuck_read
 
 echo "measure misses = $misses"
