@@ -77,17 +77,17 @@ schematic), so the port voltage is about 0.7 of the source EMF's half.
 Output timing
 -------------
 
-A read slot lasts one output period (3.33 ns). adc_clk rises at the end of
-each read slot, and the ADC samples out_p - out_n on that edge. The output
-holds within 0.1 % of the output tone's amplitude for a time after the rising
-edge, after which the next capacitor's read begins and the output moves. The
-ADC must sample within that time of the edge it receives. The output_hold row
-holds it to at least 100 ps in both ranges at every corner. Earlier runs of the present sakmix_retime gave
-at least 235 ps at tt and 440 ps at ss_hot (``signoff sim`` of the conversion
-bench on commit e6289b5, schematic core), but the last run at ss_cold on these
-sources gave only 8 ps at most edges (``signoff sim`` of the conversion bench,
-extracted core), so the row is not met at the slow corners and stands in
-``signoff/pending``.
+A read slot lasts one output period (3.33 ns). RD of a capacitor rises once
+its INT and BPV are off and the read before it has ended, about 0.9 ns after
+the sampling edge at tt and 1.3 ns at ss_cold; adc_clk rises at the end of the
+read slot, 2.45 ns (tt) and 2.05 ns (ss_cold) after RD, and the ADC samples
+out_p - out_n on that edge. RD then stays on for 0.45 to 0.90 ns more (ff_cold
+to ss_cold), so the output holds after the edge (``signoff sim`` of the retime
+bench on commit a5f9cab, driving the extracted core). The output_hold row
+measures the time from each rising edge of adc_clk until out_p - out_n has
+moved by 0.1 % of the output tone's amplitude, and holds it to at least 100 ps
+in both ranges at every corner; HOLD_PLACEHOLDER The ADC must take its sample
+within that time of the edge it receives.
 
 Performance
 -----------

@@ -212,7 +212,7 @@ unless a ``signoff sim`` run is named.
      - serious
      - A row on the time out_p - out_n holds within 0.1 % of the output tone
        after each adc_clk rising edge. The datasheet gives the valid window.
-     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. On the present sources, ``signoff sim`` of the conversion bench at ss_cold gave 8 to 10 ps at most edges, so the row stands in signoff/pending.
+     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. On the next sources, ``signoff sim`` of the conversion bench at ss_cold gave 8 to 10 ps at most edges: the retime drivers were too weak for the drawn core's wiring and the output was still settling at the edge. With the drivers sized for that load and RD held on after adc_clk (``doc/notes/retime-driver-load.rst``), ``signoff sim`` of the conversion bench on commit a5f9cab gave at least 128.7 ps at ss_cold, 291.6 ps at ss_hot, 302.6 ps at ff_cold and 445.3 ps at tt, met.
    * - 22
      - The datasheet gave the nominal sampling skew (0.15 ps), where four
        mismatch samples gave up to 4.7 ps, and did not state the input

@@ -116,7 +116,7 @@ Xint_out int_b int vdd vss sakmix_retime_inv wn=8u wp=16u ng=4
 * rd waits for int, bpv and rst of its capacitor and for the read before it
 * to be off, so two stacks never share the bus
 * rd falls after next through a delay, so the bus holds for the adc for 0.45
-* to 0.86 ns (ff_cold to ss_cold) after adc_clk rises on the same clock edge;
+* to 0.90 ns (ff_cold to ss_cold) after adc_clk rises on the same clock edge;
 * rd rises on rd_free, which comes later than the delayed next
 * 4u and 8u swing 0.37 pF in 0.31 to 0.36 ns (10 to 90 %) at ss_cold, so all
 * three read switches close together and the stack settles on the bus early

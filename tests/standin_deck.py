@@ -21,12 +21,15 @@ def with_standin(deck, include, standins, cell, replaced, header=".param vdd=1.2
 
 
 def run(tmp_path, text, timeout=60, kit_models=False):
-    """Runs the deck text in tmp_path: (return code, {name: [values]}) from the lines 'name = value' that it prints."""
+    """Runs the deck text in tmp_path: (return code, {name: [values]}) from the lines 'name = number' that it prints.
+
+    A line whose value is not a number (ngspice prints 'name = ' when a measure failed) gives no figure.
+    """
     if kit_models:
         (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{KIT / 'osdi' / 'psp103.osdi'}'\n")
     (tmp_path / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=timeout)
     figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M):
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", done.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
     return done.returncode, figures

@@ -46,7 +46,7 @@ Fix
   which had made the gaps after RD rose look longer than they are.
 
 The retime bench then gives the read 2.05 ns before adc_clk at ss_cold (1.02 ns
-before) and the bus holds for 0.45 to 0.86 ns after it (``signoff sim`` of the
+before) and the bus holds for 0.45 to 0.90 ns after it (``signoff sim`` of the
 retime bench at ss_cold, tt and ff_cold, extracted core). The retime power on
 this load is 1.0 mW at tt against the plan's 0.5 mW; 0.93 mW of it is the
 drawn core's load, which the old drivers drew as well.
