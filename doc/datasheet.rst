@@ -86,16 +86,15 @@ to ss_cold), so the output holds after the edge (``signoff sim`` of the retime
 bench on commit a5f9cab, driving the extracted core). The output_hold row
 measures the time from each rising edge of adc_clk until out_p - out_n has
 moved by 0.1 % of the output tone's amplitude, and holds it to at least 100 ps
-in both ranges at every corner; HOLD_PLACEHOLDER The ADC must take its sample
+in both ranges at every corner; the sign-off below gives at least 128.7 ps
+(ss_cold). The ADC must take its sample
 within that time of the edge it receives.
 
 Performance
 -----------
 
 The figures below come from ``signoff run signoff/sakmix.toml`` inside
-``.ci/run`` on a clean clone of commit 97cb944, on the extracted core. That
-commit carried the withdrawn retime variant, so the next sign-off of these
-sources replaces them. The tone sits
+``.ci/run`` on a clean clone of commit a43ffa5, on the extracted core. The tone sits
 1/32 of the output rate above the LO, and the source has a 10 mV EMF behind
 50 ohm (about 3.5 mV at the port). The gain is the differential output at the
 adc_clk instants over the RF port voltage, fitted over 32 samples after 16 of
@@ -105,25 +104,37 @@ way.
 ==========  ========  ========  ========  ========  =========================
 Figure      tt        ss_cold   ss_hot    ff_cold   Limit
 ==========  ========  ========  ========  ========  =========================
-Gain, 2.4   24.05 dB  22.16 dB  21.03 dB  26.10 dB  at least 18 dB
-Gain, 1.2   25.55 dB  24.47 dB  23.26 dB  27.38 dB  at least 18 dB
-Step        1.50 dB   2.31 dB   2.22 dB   1.28 dB   at most 3 dB (stretch 1)
-Alias, 2.4                                25.99 dB   at least 25 dB
-Alias, 1.2                                27.21 dB   at least 25 dB
+Gain, 2.4   24.04 dB  22.16 dB  20.67 dB  26.13 dB  at least 18 dB
+Gain, 1.2   25.32 dB  24.02 dB  22.59 dB  27.42 dB  at least 18 dB
+Step        1.28 dB   1.86 dB   1.93 dB   1.28 dB   at most 3 dB (stretch 1)
+Alias, 2.4                                25.65 dB   at least 25 dB
+Alias, 1.2                                27.02 dB   at least 25 dB
+Hold        445.3 ps  128.7 ps  291.6 ps  302.6 ps  at least 100 ps
 ==========  ========  ========  ========  ========  =========================
 
 The gain step misses the 1 dB stretch goal. The alias rejection is held on
 transistors at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
 the largest share. ``make alias`` runs it at all four corners and keeps the
-result in ``doc/records/alias.txt``. The specification's alias rows are judged
-on the real-number model, which is not built yet.
+result in ``doc/records/alias.txt``; its run on commit a5f9cab (extracted core)
+gave:
+
+==========  ========  ========  ========  ========
+Alias       tt        ss_cold   ss_hot    ff_cold
+==========  ========  ========  ========  ========
+2.4 GHz     26.18 dB  27.24 dB  27.12 dB  25.65 dB
+1.2 GHz     27.76 dB  29.75 dB  29.70 dB  27.02 dB
+==========  ========  ========  ========  ========
+
+Every corner holds the 25 dB of the specification, but the high range at
+ff_cold falls short of the 26.5 dB that the design aimed at on the schematic
+and of the project's goal of 27 dB with the extracted core. The
+specification's alias rows are judged on the real-number model, which is not
+built yet.
 
 The noise figure is an estimate from ``.noise`` of the transconductor, with
 the white noise folded from the odd LO harmonics, plus the kT/C of Cr.
 
-The rows below come from ``signoff run`` inside ``.ci/run`` on a clean clone
-of commit 65b6b5c, which has the present blocks (its gain benches ran past
-their time limit on a loaded machine and gave no figure).
+The rows below come from the same run.
 
 =====================================  ====================  ==================
 Figure (worst corner)                  Value                 Limit or budget
@@ -137,8 +148,8 @@ LO switch resistance                   91.7 ohm (ss_hot)     at most 100 ohm
 LO gate high level                     1.41 V (ff_cold)      at most 1.45 V
 LO gate edges, 20-80 %                 27.4 ps (ss_hot)      at most 35 ps
 LO overlap at the switch threshold     16.6 ps (ff_cold)     at least 10 ps
-Sampling-edge skew, nominal            0.15 ps (ss_cold)     at most 5 ps
-Non-overlap of one capacitor           229 ps (ff_cold)      at least 50 ps
+Sampling-edge skew, nominal            0.54 ps (ss_cold)     at most 5 ps
+Non-overlap of one capacitor           118 ps (ff_cold)      at least 50 ps
 X level                                0.50 to 0.60 V        0.35 to 0.73 V
 Follower current-source Vds            0.32 V (ss_cold)      at least 0.3 V
 Read of a -0.1 V sample, ff, 85 C      0.71 % lost           at most 1 %
@@ -148,12 +159,13 @@ Rp at X, 100 MHz                       1.05 kohm (ss_hot)    budget 2.2 kohm
 Charge lost per LO cycle               4.3 % (ss_cold)       budget 2.7 %
 =====================================  ====================  ==================
 
-Under mismatch, 20 fixed-seed samples at tt of the retime bench gave a
-sampling skew of 0.90 to 4.70 ps, and of the LO bench an overlap of at least
-17.1 ps (``signoff sim`` with ``--samples 20``, schematic). The differential
+Under mismatch, the same run's 20 fixed-seed samples at tt gave a sampling
+skew of at most 3.96 ps and a non-overlap of at least 195 ps (retime bench,
+driving the extracted core), and an LO overlap of at least 19.8 ps (LO bench).
+The analog blocks draw 9.85 mW at tt with the 2.4 GHz LO. The differential
 output offset, from 20 samples of a whole-mixer bench at tt, was -4.3 to
-+5.4 mV against a limit of 18 mV (``signoff sim benches/offset.toml``, on the
-retime variant since withdrawn).
++5.4 mV against a limit of 18 mV (``signoff sim benches/offset.toml``, on an
+earlier sakmix_retime; not run again on these sources).
 
 The rows on Cp, Rp and the charge lost per LO cycle miss the budgets of the
 plan, and stand in ``signoff/pending``. The alias rows on transistors are met
@@ -169,9 +181,9 @@ Conversion
 
 The differential output sampled at the rising edges of adc_clk, at tt, with a
 tone 1/32 of the output rate above the LO at the RF port. The shaded record is
-the one the gain is fitted over. The waveforms come from ``signoff sim signoff/sakmix.toml conversion`` at tt
-on the first schematic, before the changes for the alias, and
-``doc/plots.py`` draws the plot.
+the one the gain is fitted over. The waveforms come from ``signoff sim
+signoff/sakmix.toml conversion`` at tt on commit a5f9cab, with the core
+extracted, and ``doc/plots.py`` draws the plot.
 
 Layout of the sampler core
 --------------------------

@@ -162,7 +162,7 @@ unless a ``signoff sim`` run is named.
        ``doc/notes/alias-leak.rst``.
      - rows alias_high_transistors and alias_low_transistors at ff_cold, and
        ``make alias`` at all four corners (``doc/records/alias.txt``).
-       signoff run of commit 97cb944, extracted core: 25.99 dB (2.4 GHz) and 27.21 dB (1.2 GHz) at ff_cold, met, short of the 26.5 dB aim on the schematic and the 27 dB goal with the extracted core. signoff sim at ff_cold on commit e6289b5 (schematic core): 26.3 and 27.3 dB. ``make alias`` has not yet been run to its end.
+       signoff run of commit 97cb944, extracted core: 25.99 dB (2.4 GHz) and 27.21 dB (1.2 GHz) at ff_cold, met, short of the 26.5 dB aim on the schematic and the 27 dB goal with the extracted core. signoff sim at ff_cold on commit e6289b5 (schematic core): 26.3 and 27.3 dB. ``make alias`` on commit a5f9cab, with the retime drivers sized for the drawn core, extracted core: 25.65 to 27.24 dB (2.4 GHz) and 27.02 to 29.75 dB (1.2 GHz) over the four corners, worst at ff_cold, met, still short of the aim and the goal in the high range.
    * - 16
      - The PMOS of the transconductor had 13 mV of saturation margin at
        ss_hot, and no row watched it, while the IIP3 test swings X.
@@ -212,11 +212,11 @@ unless a ``signoff sim`` run is named.
      - serious
      - A row on the time out_p - out_n holds within 0.1 % of the output tone
        after each adc_clk rising edge. The datasheet gives the valid window.
-     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. On the next sources, ``signoff sim`` of the conversion bench at ss_cold gave 8 to 10 ps at most edges: the retime drivers were too weak for the drawn core's wiring and the output was still settling at the edge. With the drivers sized for that load and RD held on after adc_clk (``doc/notes/retime-driver-load.rst``), ``signoff sim`` of the conversion bench on commit a5f9cab gave at least 128.7 ps at ss_cold, 291.6 ps at ss_hot, 302.6 ps at ff_cold and 445.3 ps at tt, met.
+     - row output_hold at every corner, both ranges. The run of commit 97cb944 gave 143 ps at tt but 1.8 ps at ss_cold and 2.2 ps at ss_hot, with a retime variant that was then withdrawn (``doc/notes/retime-handover-hold.rst``). The conversion bench on commit e6289b5 (schematic core, the earlier retime) gave at least 235 ps at tt and 440 ps at ss_hot. On the next sources, ``signoff sim`` of the conversion bench at ss_cold gave 8 to 10 ps at most edges: the retime drivers were too weak for the drawn core's wiring and the output was still settling at the edge. With the drivers sized for that load and RD held on after adc_clk (``doc/notes/retime-driver-load.rst``), ``signoff sim`` of the conversion bench on commit a5f9cab gave at least 128.7 ps at ss_cold, 291.6 ps at ss_hot, 302.6 ps at ff_cold and 445.3 ps at tt, met. The signoff run of commit a43ffa5 gave the same figures.
    * - 22
      - The datasheet gave the nominal sampling skew (0.15 ps), where four
        mismatch samples gave up to 4.7 ps, and did not state the input
        return loss.
      - minor
      - Mismatch samples on the skew; the return loss is in the datasheet.
-     - rows sampling_skew_mismatch, control_gap_mismatch and lo_overlap_mismatch on 20 fixed-seed samples at tt, beside the nominal rows at every corner. signoff sim of benches/retime.sp with 20 samples: skew 0.90 to 4.70 ps, met on the schematic but within 0.3 ps of the budget; of benches/lo.sp: smallest overlap 17.1 ps. Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet.
+     - rows sampling_skew_mismatch, control_gap_mismatch and lo_overlap_mismatch on 20 fixed-seed samples at tt, beside the nominal rows at every corner. signoff sim of benches/retime.sp with 20 samples: skew 0.90 to 4.70 ps, met on the schematic but within 0.3 ps of the budget; of benches/lo.sp: smallest overlap 17.1 ps. Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet. signoff run of commit a43ffa5, with the retime bench driving the extracted core: skew at most 3.96 ps, non-overlap at least 195 ps and LO overlap at least 19.8 ps over the 20 samples, met.

@@ -12,17 +12,18 @@ sakmix is a two-range charge-sampling downconversion mixer for the receive path 
 
 ## Results
 
-Figures from the sign-off benches of these sources, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. The worst corner is named. Two runs made them, both `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone: the gain, step, alias and hold rows come from the run of commit 97cb944, whose sakmix_retime variant was withdrawn afterwards (doc/notes/retime-handover-hold.rst), and the other rows from the run of commit 65b6b5c, which has the present sakmix_retime but ran the gain benches past their time limit on a loaded machine. Rows that are not met or not built are listed in `signoff/pending`.
+Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone of commit a43ffa5, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. The worst corner is named. Rows that are not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.05 dB | tt | met, extracted core |
-| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 21.03 dB | ss_hot | met, extracted core |
-| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 23.26 dB | ss_hot | met, extracted core |
-| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 2.31 dB | ss_cold | met, stretch missed, extracted core |
-| Alias rejection on transistors, 2.4 GHz LO | at least 25 dB | 25.99 dB | ff_cold | met, extracted core |
-| Alias rejection on transistors, 1.2 GHz LO | at least 25 dB | 27.21 dB | ff_cold | met, extracted core |
-| Analog power, 2.4 GHz LO | at most 15 mW | | tt | not measured in either run: the power bench ran past its time limit on a loaded machine; the first circuit drew 9.2 mW |
+| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.04 dB | tt | met, extracted core |
+| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 20.67 dB | ss_hot | met, extracted core |
+| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 22.59 dB | ss_hot | met, extracted core |
+| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 1.93 dB | ss_hot | met, stretch missed, extracted core |
+| Alias rejection on transistors, 2.4 GHz LO | at least 25 dB | 25.65 dB | ff_cold | met, extracted core |
+| Alias rejection on transistors, 1.2 GHz LO | at least 25 dB | 27.02 dB | ff_cold | met, extracted core |
+| Output hold after adc_clk rises, both ranges | at least 100 ps | 128.7 ps | ss_cold | met, extracted core |
+| Analog power, 2.4 GHz LO | at most 15 mW | 9.85 mW | tt | met, extracted core |
 | Bias loop phase margin | at least 45 deg | 91.3 deg | ss_cold | met, schematic |
 | Bias settling after the supply ramp | at most 20 us | 5.09 us | ss_cold | met, schematic |
 | Divider ratio after the supply ramp | 3.95 to 4.05 | 4.000 | all | met, schematic |
@@ -30,6 +31,8 @@ Figures from the sign-off benches of these sources, with the sampler core drawn 
 | DSB noise figure, estimate from .noise and kT/C (stretch) | at most 12 dB | 6.62 dB | ss_hot | met, schematic estimate |
 | Model agreement, alias, IIP3, closed form, rotation spur | see the specification | | | not built (model) |
 | Sequencer power, slack and routing | see the specification | | | not built (flow) |
+
+`make alias` (doc/records/alias.txt) gives the transistor alias at all four corners, 25.65 to 27.24 dB in the high range and 27.02 to 29.75 dB in the low range, and `make crossed` (doc/crossed.rst) runs the block benches at the crossed corners of the specification's ranges.
 
 ## Use
 
