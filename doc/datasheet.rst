@@ -70,9 +70,10 @@ In reset every INT and RD switch is off and every RST and BPV switch is on.
 The first 16 output samples after reset are settling.
 
 The RF input is terminated by the rppd shunt in parallel with the
-transconductor's gates. Its return loss at 2.4 GHz is 4.4 to 4.7 dB over the
-corners (S11 of -4.39 to -4.68 dB, ``benches/gm.sp`` in ``signoff run``,
-schematic), so the port voltage is about 0.7 of the source EMF's half.
+transconductor's gates. Its return loss at 2.4 GHz is 4.3 to 4.7 dB over the
+corners (S11 of -4.35 to -4.68 dB, ``benches/gm.sp`` in the ``signoff run`` of
+commit a43ffa5, schematic), so the port voltage is about 0.7 of the source
+EMF's half.
 
 Output timing
 -------------
