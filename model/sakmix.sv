@@ -1,0 +1,251 @@
+`timescale 1ps / 1fs
+
+module sakmix_model (
+  input  logic       lo,
+  input  logic [3:0] phase,
+  input  real        rf,
+  output real        out_p,
+  output real        out_n,
+  output logic       strobe,
+  output logic [1:0] read_index,
+  output int         read_cycles
+);
+
+  localparam real SECOND_PER_UNIT = 1.0e-12;
+  localparam int MAX_ORDER = 7;
+
+  // transconductor fit, i = sum c[j][k] (vin / in_scale)^j (vx / x_scale)^k
+  real coefficient [0:MAX_ORDER][0:MAX_ORDER];
+  int  order_in = 1;
+  int  order_x = 0;
+  real in_scale = 1.0;
+  real x_scale = 1.0;
+  real vin_span [0:1] = '{-1.0, 1.0};
+  real vx_span [0:1] = '{-1.0, 1.0};
+
+  // sampler, path 0 is the + path (lo high), path 1 the - path
+  real rp_conductance = 1.0 / 3.0e3;
+  real cp = 175.0e-15;
+  real ron = 100.0;
+  real ch [0:1] = '{11.2e-12, 11.2e-12};
+  real cr [0:1][0:3];
+  real read_bus [0:1] = '{60.0e-15, 60.0e-15};
+  real sf_gain = 0.85;
+
+  // state, voltages as deviations from the quiescent point
+  real vy [0:1] = '{0.0, 0.0};
+  real vp = 0.0;
+  real vbus [0:1] = '{0.0, 0.0};
+  int  connected = -1;
+  int  active = -1;
+  logic [3:0] active_phase = 4'b0000;
+  logic lo_seen = 1'bx;
+  int  cycles = 0;
+  logic read_pending = 1'b0;
+  real node [0:1] = '{11.2e-12, 11.2e-12};
+  real held_rf = 0.0;
+  real last_time = 0.0;
+  real last_current = 0.0;
+
+  // diagnostics the testbenches read
+  int outside_fit = 0;
+  int phase_errors = 0;
+  int substeps = 0;
+
+  initial begin
+    for (int j = 0; j <= MAX_ORDER; j++)
+      for (int k = 0; k <= MAX_ORDER; k++)
+        coefficient[j][k] = 0.0;
+    coefficient[1][0] = 50.0e-3;
+    for (int k = 0; k < 4; k++) begin
+      cr[0][k] = 8.0e-12;
+      cr[1][k] = 8.0e-12;
+    end
+    out_p = 0.0;
+    out_n = 0.0;
+    strobe = 1'b0;
+    read_index = 2'd0;
+    read_cycles = 0;
+  end
+
+  // Reads "key values" lines; every key must be given, and an unknown key or
+  // a short line stops the run, since a default would hide a missing parameter.
+  task automatic configure(input string path);
+    reg [8*32:1] key;
+    int fd, got, j, k, seen;
+    real first, second;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "sakmix_model: cannot open %0s", path);
+    for (j = 0; j <= MAX_ORDER; j++)
+      for (k = 0; k <= MAX_ORDER; k++)
+        coefficient[j][k] = 0.0;
+    order_in = 0;
+    order_x = 0;
+    seen = 0;
+    while ($fscanf(fd, "%s", key) == 1) begin
+      case (key)
+        "in_scale": begin got = $fscanf(fd, "%g", in_scale); seen |= 1 << 0; end
+        "x_scale": begin got = $fscanf(fd, "%g", x_scale); seen |= 1 << 1; end
+        "c": begin
+          got = $fscanf(fd, "%d %d %g", j, k, first) - 2;
+          if (j < 0 || j > MAX_ORDER || k < 0 || k > MAX_ORDER)
+            $fatal(1, "sakmix_model: coefficient c %0d %0d beyond order %0d", j, k, MAX_ORDER);
+          coefficient[j][k] = first;
+          if (j > order_in) order_in = j;
+          if (k > order_x) order_x = k;
+          seen |= 1 << 2;
+        end
+        "vin_span": begin got = $fscanf(fd, "%g %g", first, second) - 1; vin_span[0] = first; vin_span[1] = second; seen |= 1 << 3; end
+        "vx_span": begin got = $fscanf(fd, "%g %g", first, second) - 1; vx_span[0] = first; vx_span[1] = second; seen |= 1 << 4; end
+        "rp_conductance": begin got = $fscanf(fd, "%g", rp_conductance); seen |= 1 << 5; end
+        "cp": begin got = $fscanf(fd, "%g", cp); seen |= 1 << 6; end
+        "ron": begin got = $fscanf(fd, "%g", ron); seen |= 1 << 7; end
+        "ch": begin got = $fscanf(fd, "%g %g", first, second) - 1; ch[0] = first; ch[1] = second; seen |= 1 << 8; end
+        "cr": begin
+          got = 1;
+          for (j = 0; j < 8; j++) begin
+            if ($fscanf(fd, "%g", first) != 1) got = 0;
+            cr[j / 4][j % 4] = first;
+          end
+          seen |= 1 << 9;
+        end
+        "read_bus": begin got = $fscanf(fd, "%g %g", first, second) - 1; read_bus[0] = first; read_bus[1] = second; seen |= 1 << 10; end
+        "sf_gain": begin got = $fscanf(fd, "%g", sf_gain); seen |= 1 << 11; end
+        default: $fatal(1, "sakmix_model: unknown key %0s in %0s", key, path);
+      endcase
+      if (got != 1) $fatal(1, "sakmix_model: short or unreadable line for %0s in %0s", key, path);
+    end
+    $fclose(fd);
+    node[0] = ch[0];
+    node[1] = ch[1];
+    if (seen != 12'hfff) $fatal(1, "sakmix_model: %0s lacks a key (seen mask %h)", path, seen);
+    if (in_scale == 0.0 || x_scale == 0.0) $fatal(1, "sakmix_model: zero fit scale in %0s", path);
+  endtask
+
+  // fit polynomial in vx for the present vin, one entry per power of vx
+  real in_terms [0:MAX_ORDER];
+
+  // The fit's own linear vx term is left out and -vx/Rp takes its place,
+  // because rp_conductance already holds the whole conductance at X'.
+  task automatic expand_in(input real vin);
+    real u, power_in;
+    u = vin / in_scale;
+    for (int k = 0; k <= order_x; k++) in_terms[k] = coefficient[order_in][k];
+    for (int j = order_in - 1; j >= 0; j--)
+      for (int k = 0; k <= order_x; k++)
+        in_terms[k] = in_terms[k] * u + coefficient[j][k];
+    if (order_x >= 1) in_terms[1] -= coefficient[0][1];
+  endtask
+
+  function automatic real transconductor(input real vx);
+    real w, current;
+    w = vx / x_scale;
+    current = in_terms[order_x];
+    for (int k = order_x - 1; k >= 0; k--) current = current * w + in_terms[k];
+    return current - vx * rp_conductance;
+  endfunction
+
+  // integrate the current held since the last event onto the connected path
+  task automatic advance();
+    real now, step, current, vx;
+    now = $realtime * SECOND_PER_UNIT;
+    step = now - last_time;
+    if (step > 0.0 && connected >= 0) begin
+      expand_in(held_rf);
+      // vx and the current depend on each other through ron; starting from the
+      // last substep's current, two passes leave an error of (ron/Rp)^2 of the change
+      vx = vy[connected] + last_current * ron;
+      current = transconductor(vx);
+      if (ron != 0.0) begin
+        vx = vy[connected] + current * ron;
+        current = transconductor(vx);
+      end
+      if (held_rf < vin_span[0] || held_rf > vin_span[1] || vx < vx_span[0] || vx > vx_span[1])
+        outside_fit++;
+      vy[connected] += current * step / (node[connected] + cp);
+      vp = vy[connected];
+      last_current = current;
+      substeps++;
+    end
+    last_time = now;
+    held_rf = rf;
+  endtask
+
+  function automatic int phase_index(input logic [3:0] value);
+    case (value)
+      4'b0001: return 0;
+      4'b0010: return 1;
+      4'b0100: return 2;
+      4'b1000: return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  // rotation: the integrating Cr leaves with its charge and is read stacked,
+  // then the next one joins Ch reset to zero
+  task automatic rotate();
+    int next;
+    real stacked, joined;
+    next = phase_index(phase);
+    if (next < 0 && phase !== 4'b0000 && ^phase !== 1'bx) phase_errors++;
+
+    if (active >= 0) begin
+      for (int path = 0; path < 2; path++) begin
+        stacked = cr[path][active] / 4.0;
+        vbus[path] = (stacked * 2.0 * vy[path] + read_bus[path] * vbus[path]) / (stacked + read_bus[path]);
+      end
+      out_p = sf_gain * vbus[0];
+      out_n = sf_gain * vbus[1];
+      read_index = active[1:0];
+      read_cycles = cycles;
+      read_pending = 1'b1;
+    end
+
+    active = next;
+    active_phase = phase;
+    cycles = 0;
+    for (int path = 0; path < 2; path++) begin
+      node[path] = ch[path];
+      if (active >= 0) begin
+        joined = ch[path] + (path == connected ? cp : 0.0);
+        vy[path] = joined * vy[path] / (joined + cr[path][active]);
+        node[path] += cr[path][active];
+      end
+    end
+    if (connected >= 0) vp = vy[connected];
+  endtask
+
+  // Cp leaves the path just left holding its voltage and shares it with the path now connected
+  task automatic exchange(input int path);
+    vy[path] = (cp * vp + node[path] * vy[path]) / (cp + node[path]);
+    vp = vy[path];
+    connected = path;
+  endtask
+
+  // Each LO edge takes a phase change seen since the edge before, ahead of
+  // the Cp exchange. Each Cr then holds exactly N half-cycles of its own path,
+  // whether the driver moves phase on the rising or the falling LO edge.
+  always @(lo or rf) begin
+    advance();
+    if (lo !== lo_seen) begin
+      if (strobe) strobe = 1'b0;
+      else if (read_pending) begin
+        strobe = 1'b1;
+        read_pending = 1'b0;
+      end
+
+      if (phase !== active_phase) rotate();
+
+      if (lo === 1'b1) begin
+        exchange(0);
+        if (active >= 0) cycles++;
+      end else if (lo === 1'b0) begin
+        exchange(1);
+      end else begin
+        connected = -1;
+      end
+      lo_seen = lo;
+    end
+  end
+
+endmodule
