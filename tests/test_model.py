@@ -1,0 +1,238 @@
+import copy
+import json
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import check  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+import sweep  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_params_case.json"
+
+
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
+    return model.Model(tmp_path_factory.mktemp("model"))
+
+
+@pytest.fixture
+def case():
+    return json.loads(CASE.read_text())
+
+
+def linear(params, range_name, ron=0.0, rp=None, cp=0.0, delay=0.0):
+    """The case's parameters with a linear transconductor and the leaks set as given."""
+    params = copy.deepcopy(params)
+    block = params["ranges"][range_name]
+    gm = block["gm"]
+    gm["coefficients"] = [[0.0, 0.0], [gm["coefficients"][1][0], 0.0]]
+    gm["delay_s"] = delay
+    block["rp_ohm"], block["cp_f"] = rp, cp
+    params["ron_ohm"] = ron
+    return params
+
+
+def near_dc_gain(runner, params, range_name, sequencer=False, ratio=None, lo_hz=None):
+    """Gain of a tone 1/256 of the output rate from the LO, fitted over one IF period."""
+    block = params["ranges"][range_name]
+    lo_hz = lo_hz or block["lo_hz"]
+    ratio = ratio or block["n"]
+    record = runner.run(params, range_name, [(1e-3, lo_hz + lo_hz / ratio / 256, 0.0)], 64 + 256,
+                        lo_hz=lo_hz, ratio=ratio, sequencer=sequencer)
+    return measure.gain(record.difference, 1e-3, 64, 256, 1)
+
+
+# against closed forms
+
+def test_leaky_gain_at_n_1_follows_equation_10(runner):
+    gain = check.model_gain_db(runner, 1.2e9, 1)
+    assert gain == pytest.approx(check.closed_form_db(1.2e9, 1), abs=0.15)
+
+
+def test_gain_rises_by_n_with_rp_open_and_cp_zero(runner):
+    first = check.model_gain_db(runner, 1.2e9, 1, None, 0.0)
+    fourth = check.model_gain_db(runner, 1.2e9, 4, None, 0.0)
+    assert fourth - first == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def test_closed_form_is_equation_10():
+    # Gm 20 mS, Cr 500 fF, Cp 10 fF and Rp 10 kohm at 1 GHz: 12.73 mS over 0.5 mS + 20 uS + 50 uS
+    assert check.closed_form_db(1e9, 1) == pytest.approx(20 * math.log10(2 / math.pi * 20e-3 / 570e-6), abs=1e-6)
+
+
+def test_stacked_read_and_follower_scale_the_gain(runner, case):
+    params = linear(case, "low")
+    params["read_bus_f"] = [0.0, 0.0]
+    params["sf_gain"] = 1.0
+    bare, _ = near_dc_gain(runner, params, "low")
+    params["sf_gain"] = 0.5
+    follower, _ = near_dc_gain(runner, params, "low")
+    assert follower - bare == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    # with Rp open and Cp zero each read carries (2/pi) Gm/(fout Cr) of the port voltage, doubled by the stacked read
+    block = params["ranges"]["low"]
+    gm = abs(block["gm"]["coefficients"][1][0] / block["gm"]["in_scale"])
+    expected = 20 * math.log10(2 * 2 / math.pi * gm / (block["lo_hz"] / block["n"] * 8e-12))
+    # Ch and Cr form a one-pole filter on the samples, which takes a little off the tone at 1/256 of the output rate
+    pole = 11.2 / 19.2
+    droop = 20 * math.log10(abs((1 - pole) / (1 - pole * numpy.exp(-2j * math.pi / 256))))
+    assert bare == pytest.approx(expected + droop, abs=0.02)
+
+
+def test_read_bus_keeps_its_charge_between_reads(runner, case):
+    params = linear(case, "low")
+    params["sf_gain"] = 1.0
+    params["read_bus_f"] = [0.0, 0.0]
+    block = params["ranges"]["low"]
+    rate = block["lo_hz"] / block["n"]
+    tone = [(1e-3, block["lo_hz"] + rate / 32, 0.0)]
+    plain, _ = measure.gain(runner.run(params, "low", tone, 64 + 32).difference, 1e-3, 64, 32, 1)
+    # a bus of three times the stacked Cr/4 keeps 3/4 of the last read, a one-pole filter on the samples
+    params["read_bus_f"] = [6e-12, 6e-12]
+    held, _ = measure.gain(runner.run(params, "low", tone, 64 + 32).difference, 1e-3, 64, 32, 1)
+    expected = 20 * math.log10(abs(0.25 / (1 - 0.75 * numpy.exp(-2j * math.pi / 32))))
+    assert held - plain == pytest.approx(expected, abs=0.01)
+
+
+def test_switch_resistance_shares_the_current_with_rp(runner, case):
+    plain, _ = near_dc_gain(runner, linear(case, "low", ron=0.0, rp=1e3), "low")
+    resistive, _ = near_dc_gain(runner, linear(case, "low", ron=100.0, rp=1e3), "low")
+    # ron/Rp of 0.1 scales the current by 1/1.1 and the Rp leak with it, about -0.7 dB here
+    assert resistive - plain == pytest.approx(-0.7, abs=0.15)
+
+
+def test_swapping_the_transconductor_sign_flips_the_output(runner, case):
+    params = linear(case, "low")
+    _, plain = near_dc_gain(runner, params, "low")
+    params["ranges"]["low"]["gm"]["coefficients"][1][0] *= -1
+    _, flipped = near_dc_gain(runner, params, "low")
+    assert flipped == pytest.approx(-plain, rel=1e-6)
+
+
+def test_sequencer_and_counter_give_the_same_gain(runner, case):
+    for range_name in ("high", "low"):
+        counted, _ = near_dc_gain(runner, case, range_name)
+        sequenced, _ = near_dc_gain(runner, case, range_name, sequencer=True)
+        assert sequenced == pytest.approx(counted, abs=0.01)
+
+
+def test_gain_and_alias_of_the_case(runner, case):
+    # the case's Gm, Cp and Rp put equation (10) at 23.3 dB high and 24.9 dB low; the
+    # model sits about 1 dB higher because Cp and Rp leak the mean of the rising Y, not the sample
+    for range_name, expected in (("high", 23.5), ("low", 25.2)):
+        gain, rejection = sweep.alias_rejection(runner, case, range_name)
+        assert gain == pytest.approx(expected, abs=0.5)
+        assert 20 < rejection < 35
+
+
+def test_cubic_transconductor_gives_its_intercept(runner, case):
+    # i = g1 v + g3 v^3 meets its third-order product at a port amplitude of sqrt(4/3 |g1/g3|)
+    params = linear(case, "low")
+    gm = params["ranges"]["low"]["gm"]
+    scale = gm["in_scale"]
+    g1 = gm["coefficients"][1][0] / scale
+    intercept = 0.1
+    g3 = -g1 * 4 / 3 / intercept ** 2
+    gm["coefficients"] = [[0.0, 0.0], [g1 * scale, 0.0], [0.0, 0.0], [g3 * scale ** 3, 0.0]]
+    emf = intercept / params["ranges"]["low"]["port_ratio"]
+    expected = 10 * math.log10(emf ** 2 / (8 * 50) / 1e-3)
+    _, analysis, record = sweep.two_tone_run(runner, params, "low", -45.0, "cubic")
+    assert record.outside_fit == 0
+    for value in measure.iip3_dbm(analysis, -45.0):
+        assert value == pytest.approx(expected, abs=0.3)
+
+
+def test_unequal_rotating_capacitors_make_a_spur_that_grows_with_the_mismatch(runner, case):
+    levels = []
+    for error in (0.005, 0.01):
+        params = copy.deepcopy(case)
+        params["cr_f"][0][1] *= 1 + error
+        params["cr_f"][1][1] *= 1 + error
+        levels.append(sweep.spur_figure(runner, params, "high"))
+    assert -70 < levels[0] < -40
+    assert levels[1] - levels[0] == pytest.approx(20 * math.log10(2), abs=0.3)
+    assert sweep.spur_figure(runner, case, "high") < -150
+
+
+def test_outside_the_fit_span_is_counted(runner, case):
+    params = copy.deepcopy(case)
+    params["ranges"]["low"]["gm"]["vin_span"] = [-1e-4, 1e-4]
+    record = runner.run(params, "low", [(1e-3, 1.2e9, 0.0)], 4)
+    assert 0 < record.outside_fit <= record.substeps
+
+
+# failures
+
+def test_missing_parameter_fails(runner, case):
+    del case["ranges"]["high"]["cp_f"]
+    with pytest.raises(model.ModelError, match="cp_f"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+@pytest.mark.parametrize("key, value", [("ch_f", [1e-12]), ("sf_gain", "0.85"), ("ron_ohm", float("nan")), ("cr_f", [[8e-12] * 4])])
+def test_garbled_parameter_fails(runner, case, key, value):
+    case[key] = value
+    with pytest.raises(model.ModelError):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_model_refuses_a_configuration_that_lacks_a_key(runner, case, monkeypatch):
+    full = model.model_lines
+    monkeypatch.setattr(model, "model_lines", lambda *arguments: [line for line in full(*arguments) if not line.startswith("sf_gain")])
+    with pytest.raises(model.ModelError, match="lacks a key"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_model_refuses_an_unknown_key(runner, case, monkeypatch):
+    full = model.model_lines
+    monkeypatch.setattr(model, "model_lines", lambda *arguments: full(*arguments) + ["cq 1e-12"])
+    with pytest.raises(model.ModelError, match="unknown key"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_sequencer_refuses_other_ratios(runner, case):
+    with pytest.raises(model.ModelError):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4, ratio=2, sequencer=True)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time index cycles out_p out_n\n1e-9 0 8 0.1 0.2\noutside_fit = 0\nsubsteps = 10\nphase_errors = 0\n",
+    "time index cycles out_p out_n\n1e-9 0 8 0.1 x\noutside_fit = 0\nsubsteps = 10\nphase_errors = 0\nend\n",
+    "time index cycles out_p out_n\n1e-9 0 8 0.1 0.2\nsubsteps = 10\nphase_errors = 0\nend\n",
+    "time index cycles out_p out_n\n1e-9 0 7 0.1 0.2\noutside_fit = 0\nsubsteps = 10\nphase_errors = 0\nend\n",
+    "time index cycles out_p out_n\nerror: 0 of 1 samples before the run limit\n",
+])
+def test_garbled_samples_fail(tmp_path, text):
+    path = tmp_path / "samples.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_samples(path, 1, 8)
+
+
+def test_samples_out_of_rotation_order_fail(tmp_path):
+    rows = "".join(f"{k}e-9 {index} 8 0.1 0.2\n" for k, index in enumerate((0, 1, 3, 0)))
+    path = tmp_path / "samples.txt"
+    path.write_text(f"time index cycles out_p out_n\n{rows}outside_fit = 0\nsubsteps = 10\nphase_errors = 0\nend\n")
+    with pytest.raises(model.ModelError, match="rotation order"):
+        model.read_samples(path, 4, 8)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model.ModelError, match="iverilog"):
+        model.Model(tmp_path / "run")
+
+
+def test_sweep_exits_non_zero_on_a_missing_parameter_file(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "sweep.py"), "figures", str(tmp_path / "none.json")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
