@@ -7,7 +7,7 @@ rtl=${SEQ_RTL:-$root/rtl/sakmix_seq.sv}
 out="$root/build/tests/seq"
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -o "$out/sakmix_seq_tb.vvp" "$rtl" "$root/tests/seq/sakmix_seq_tb.sv"
+iverilog -g2012 -Wall -o "$out/sakmix_seq_tb.vvp" "$root/model/sakmix.sv" "$rtl" "$root/tests/seq/sakmix_seq_tb.sv"
 vvp -n "$out/sakmix_seq_tb.vvp" | tee "$out/run.log"
 
 grep -q '^failures = 0$' "$out/run.log"
