@@ -133,6 +133,22 @@ def usable(analysis, port, linear_db, margin_db=20.0, compression_db=1.0):
     return all(abs(db(tone / port) - linear) <= compression_db for tone, linear in zip(analysis.tones, linear_db))
 
 
+def compression_dbm(powers, drops, limit_db=1.0):
+    """Input power at which the gain has dropped by limit_db, interpolated between the first point past it and the one before.
+
+    Returns None when no point reaches the limit.
+    """
+    if len(powers) != len(drops) or any(later <= earlier for earlier, later in zip(powers, powers[1:])):
+        raise MeasureError("compression needs rising powers, one drop each")
+    for index, (power, drop) in enumerate(zip(powers, drops)):
+        if drop >= limit_db:
+            if index == 0 or drops[index - 1] >= drop:
+                return power
+            before, dropped = powers[index - 1], drops[index - 1]
+            return before + (limit_db - dropped) / (drop - dropped) * (power - before)
+    return None
+
+
 def spur_dbc(samples, wanted_bin):
     """Largest rotation-pattern spur (the wanted tone moved by a multiple of a quarter of the output rate) against the wanted tone.
 

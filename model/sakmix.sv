@@ -71,6 +71,7 @@ module sakmix_model (
   // Reads "key values" lines; every key must be given, and an unknown key or
   // a short line stops the run, since a default would hide a missing parameter.
   task automatic configure(input string path);
+    // a string key fails as a case expression in Icarus 13, so the key is a vector
     reg [8*32:1] key;
     int fd, got, j, k, seen;
     real first, second;

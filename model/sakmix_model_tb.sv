@@ -78,6 +78,7 @@ module sakmix_model_tb;
   assign phase = use_sequencer == 1 ? sequencer_phase : counter_phase;
 
   task automatic read_bench(input string path);
+    // a string key fails as a case expression in Icarus 13, so the key is a vector
     reg [8*32:1] key;
     int fd, got;
     real first, second, third;

@@ -134,8 +134,7 @@ def iip3_sweep(runner, params, ranges):
     print(f"{'range':6} {'tone_dbm':>9} {'gain_db':>15} {'im3_dbc':>15} {'floor_dbc':>9} {'iip3_dbm':>15} {'outside_fit':>11} usable")
     for range_name in ranges:
         linear = linear_gains(runner, params, range_name, START_DBM)
-        tone_dbm, figure, previous = START_DBM, None, None
-        compression = None
+        tone_dbm, figure, powers, drops = START_DBM, None, [], []
         while tone_dbm <= STOP_DBM:
             port, analysis, record = two_tone_run(runner, params, range_name, tone_dbm, f"{range_name}_{tone_dbm:+.0f}dbm")
             gains = [measure.db(tone / port) for tone in analysis.tones]
@@ -148,16 +147,12 @@ def iip3_sweep(runner, params, ranges):
                 figure = min(intercepts)
             print(f"{range_name:6} {tone_dbm:9.1f} {gains[0]:7.3f} {gains[1]:7.3f} {products[0]:7.2f} {products[1]:7.2f} "
                   f"{floor:9.2f} {intercepts[0]:7.2f} {intercepts[1]:7.2f} {record.outside_fit / record.substeps:11.1%} {'yes' if ok else 'no'}")
-            drop = max(gain - measured for gain, measured in zip(linear, gains))
-            if drop >= 1.0:
-                # interpolate the 1 dB point between this power and the one before
-                if previous is not None and drop > previous[1]:
-                    compression = previous[0] + (1.0 - previous[1]) / (drop - previous[1]) * (tone_dbm - previous[0])
-                else:
-                    compression = tone_dbm
+            powers.append(tone_dbm)
+            drops.append(max(gain - measured for gain, measured in zip(linear, gains)))
+            if drops[-1] >= 1.0:
                 break
-            previous = (tone_dbm, drop)
             tone_dbm += STEP_DBM
+        compression = measure.compression_dbm(powers, drops)
         if figure is None:
             raise model.ModelError(f"no two-tone power of the {range_name} range has its products 20 dB above the floor while within 1 dB of linear")
         print(f"iip3_{range_name}_dbm = {figure:.4f}")

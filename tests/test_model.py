@@ -149,6 +149,17 @@ def test_cubic_transconductor_gives_its_intercept(runner, case):
         assert value == pytest.approx(expected, abs=0.3)
 
 
+def test_iip3_figure_of_a_cubic_transconductor(runner, case):
+    params = linear(case, "low")
+    gm = params["ranges"]["low"]["gm"]
+    g1 = gm["coefficients"][1][0] / gm["in_scale"]
+    gm["coefficients"] = [[0.0, 0.0], [g1 * gm["in_scale"], 0.0], [0.0, 0.0], [-g1 * 4 / 3 / 0.1 ** 2 * gm["in_scale"] ** 3, 0.0]]
+    expected = 10 * math.log10((0.1 / params["ranges"]["low"]["port_ratio"]) ** 2 / (8 * 50) / 1e-3)
+    figure, tone_dbm = sweep.iip3_figure(runner, params, "low")
+    assert figure == pytest.approx(expected, abs=0.3)
+    assert tone_dbm == sweep.START_DBM
+
+
 def test_unequal_rotating_capacitors_make_a_spur_that_grows_with_the_mismatch(runner, case):
     levels = []
     for error in (0.005, 0.01):
@@ -229,6 +240,12 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(model.ModelError, match="iverilog"):
         model.Model(tmp_path / "run")
+
+
+def test_check_exits_non_zero_without_a_simulator(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert check.main(["--folder", str(tmp_path / "check")]) != 0
+    assert "iverilog" in capsys.readouterr().err
 
 
 def test_sweep_exits_non_zero_on_a_missing_parameter_file(tmp_path):

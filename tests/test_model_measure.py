@@ -168,6 +168,16 @@ def test_usable_point_needs_clear_products_and_linear_tones():
     assert not measure.usable(buried, 0.01, (gain, gain))
 
 
+def test_compression_point_is_interpolated():
+    assert measure.compression_dbm([-30, -28, -26], [0.1, 0.5, 1.5]) == pytest.approx(-27.0)
+    assert measure.compression_dbm([-30, -28], [1.2, 2.0]) == -30
+    assert measure.compression_dbm([-30, -28], [0.2, 0.4]) is None
+    with pytest.raises(measure.MeasureError):
+        measure.compression_dbm([-28, -30], [0.2, 1.4])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_dbm([-30, -28], [0.2])
+
+
 # rotation spur
 
 SPUR = 128
