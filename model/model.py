@@ -14,7 +14,8 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "sakmix.sv", ROOT / "model" / "sakmix_model_tb.sv", ROOT / "rtl" / "sakmix_seq.sv"]
 SOURCE_OHM = 50.0
-# the substep mean of the port voltage makes the linear charge exact, and 8 substeps a half-cycle keep the cubic term within 0.05 dB
+# the substep mean of the port voltage makes the linear charge exact; 8 substeps a half-cycle put the test case's
+# third-order products within 0.03 dB of 32 substeps
 SUBSTEPS = 8
 MAX_ORDER = 7
 RUN_SECONDS = 900

@@ -44,7 +44,7 @@ model.py writes the model's configuration for one range of the parameter diction
 | ch, cr, read_bus | ch_f, cr_f (+ path, then - path), read_bus_f |
 | sf_gain | sf_gain |
 
-The testbench (sakmix_model_tb.sv) takes the LO frequency, N, the phase driver, the substep count, the number of samples, the fit's delay_s and up to eight tones from a second file. The phase driver is either the sequencer (rtl/sakmix_seq.sv) on a divide-by-4 of the LO, for N = 8 and 4, or a plain counter for any N. Each substep holds the mean of the port voltage over the substep, so the charge of the linear current is exact for any substep count, and the tones reach the model delay_s late. The default of 8 substeps a half-cycle holds the cubic term within 0.05 dB.
+The testbench (sakmix_model_tb.sv) takes the LO frequency, N, the phase driver, the substep count, the number of samples, the fit's delay_s and up to eight tones from a second file. The phase driver is either the sequencer (rtl/sakmix_seq.sv) on a divide-by-4 of the LO, for N = 8 and 4, or a plain counter for any N. Each substep holds the mean of the port voltage over the substep, so the charge of the linear current is exact for any substep count, and the tones reach the model delay_s late. With the default of 8 substeps a half-cycle the third-order products of the test case (tests/cases/model_params_case.json, high range, -35 dBm a tone) lie within 0.03 dB of a run with 32 substeps.
 
 ## Commands
 
@@ -68,4 +68,4 @@ The rotation spur is the largest component at the wanted tone plus a multiple of
 
 The closed-form check uses Gm 20 mS, Ch 10 pF, Cr 500 fF, Rp 10 kohm and Cp 10 fF at N = 1, a tone fout/1024 from the LO and 200 samples of settling. It compares the gain on the capacitors with equation (10) of Z. Ru, E. A. M. Klumperink and B. Nauta, "Discrete-Time Receivers for Software-Defined Radio: Challenges and Solutions", Section IV. With Rp open and Cp zero at 2.4 GHz it compares the gain rise from N = 1 with 20 log N.
 
-Equation (10) charges Cp and Rp with the same voltage as Cr. In the model they leak the voltage of Y, which rises through each slot from Ch/(Ch + Cr) of the last sample, so with Ch near 1.4 Cr and N = 8 the model's gain lies about 1 dB above equation (10). At N = 1 with Ch 20 Cr the two agree within 0.05 dB.
+Equation (10) charges Cp and Rp with the same voltage as Cr. In the model they leak the voltage of Y, which rises through each slot from Ch/(Ch + Cr) of the last sample, so the model's gain lies above equation (10) where Ch is not large against Cr. On the test case with a linear transconductor and no switch resistance (Ch 1.4 Cr) the model gave 1.06 dB more than equation (10) in the high range and 0.85 dB more in the low range. At N = 1 with Ch 20 Cr, check.py gave errors of 0.016 to 0.050 dB.
