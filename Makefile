@@ -22,7 +22,7 @@ conversion: cosim
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-layout: build/layout/sakmix_core.gds
+layout: build/layout/sakmix_core.gds build/layout/sakmix_core_merged.spice
 
 build/layout/sakmix_core.gds: layout/sakmix_core.tcl layout/extblock.py spice/sakmix_core.spice
 	mkdir -p build/layout
@@ -30,6 +30,11 @@ build/layout/sakmix_core.gds: layout/sakmix_core.tcl layout/extblock.py spice/sa
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sakmix_core.tcl > magic.log 2>&1 < /dev/null; \
 		test -s drawn.gds || { tail -20 magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/drawn.gds $@
+
+# magic's extraction with each device's fingers merged, which the benches of signoff/sakmix.toml simulate
+build/layout/sakmix_core_merged.spice: build/layout/sakmix_core.gds layout/fingers.py
+	$(SIGNOFF) extract signoff/sakmix_core.toml sakmix_core
+	$(PYTHON) layout/fingers.py build/extracted/sakmix_core.spice $@
 
 # alias rejection on transistors at every corner, recorded in doc/records/alias.txt
 alias: cosim
