@@ -72,6 +72,7 @@ cclk adc_clk 0 20f
 .control
 * xspice devices would otherwise force trtol to 1 and triple the number of steps
 set xtrtol=7
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p {stop_ns}n 0 10p

@@ -16,9 +16,17 @@ cadcp out_p 0 0.5p
 cadcn out_n 0 0.5p
 cclk adc_clk 0 20f
 
+* a mean current needs no tighter tolerance than the gain runs
+.option reltol=1e-3
+.save i(vsup) v(vdd)
+
 * two rotations after reset
-.tran 2p 33n 0 10p
-.save i(vsup)
-.meas tran supply avg i(vsup) from=6.33n to=33n
-.meas tran analog_mw param='-supply * vdd * 1e3'
+.control
+* xspice devices would otherwise force trtol to 1 and triple the number of steps
+set xtrtol=7
+tran 2p 33n 0 10p
+meas tran supply avg i(vsup) from=6.33n to=33n
+let analog_mw = -supply*v(vdd)[0]*1e3
+print analog_mw
+.endc
 .end

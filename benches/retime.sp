@@ -72,8 +72,8 @@ cwr3 rst3 vss 40f
 * the adc input is not specified yet
 cadc adc_clk vss 50f
 
-.tran 10p 52n
-.option method=gear reltol=1e-4
+.tran 10p 40n
+.option method=gear reltol=1e-3
 
 .include benches/retime_measure.inc
 .end

@@ -8,7 +8,7 @@ run
 let level = 0.75
 let rd_level = 0.3
 let half = v(vdd)[0]/2
-let tstart = 25n
+let tstart = 13n
 
 * sampling edges against the slot grid
 meas tran first_sample when v(bpv0)=$&level fall=1 td=$&tstart
