@@ -72,6 +72,7 @@ cwr3 rst3 vss 40f
 * the adc input is not specified yet
 cadc adc_clk vss 50f
 
+* reltol 1e-3 moved the skew at tt by 0.02 ps and the smallest gap by 0.2 ps against 1e-4, in a third of the time
 .tran 10p 40n
 .option method=gear reltol=1e-3
 
