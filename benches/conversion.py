@@ -1,4 +1,5 @@
-"""Conversion gain, alias rejection and output hold time of the whole mixer in both ranges, from transistor-level transients."""
+"""Conversion gain, alias rejection and output hold time of the whole mixer in both ranges, from transistor-level
+transients, against the real-number model with parameters from this corner's block simulations."""
 
 import concurrent.futures
 import os
@@ -9,6 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gainfit  # noqa: E402
+import model_figures  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RANGES = {"high": (2.4e9, 8, 1), "low": (1.2e9, 4, 0)}
@@ -112,7 +114,7 @@ def measure(run, path, vdd):
 
 
 def main(arguments):
-    """Runs the wanted tones of both ranges, and with 'alias' their alias tones as well."""
+    """Runs the wanted tones of both ranges, and with 'alias' their alias tones as well, beside the model."""
     if arguments not in ([], ["alias"]):
         print(f"conversion: usage: conversion.py [alias], not {' '.join(arguments)}", file=sys.stderr)
         return 2
@@ -121,23 +123,35 @@ def main(arguments):
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = gainfit.number(environment("SIGNOFF_VDD"))
-        with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(len(runs) + 1) as pool:
+            blocks = pool.submit(model_figures.corner_parameters, folder)
             files = dict(zip(runs, pool.map(lambda run: simulate(run, folder, header, netlist, vdd), runs)))
+            parameters = blocks.result()
         gains = {}
         for run, path in files.items():
             gains[run], phasor = measure(run, path, vdd)
             print(f"gain_{run}_db = {gains[run]:.4f}")
             print(f"out_{run}_mv = {abs(phasor) * 1e3:.4f}")
         if arguments:
+            rejections = model_figures.model_aliases(folder, parameters)
             for name in RANGES:
-                print(f"alias_{name}_db = {gainfit.rejection_db(gains[name], gains['alias_' + name]):.4f}")
+                transistors = gainfit.rejection_db(gains[name], gains["alias_" + name])
+                print(f"alias_{name}_db = {transistors:.4f}")
+                print(f"model_alias_{name}_db = {rejections[name]:.4f}")
+                print(f"alias_error_{name}_db = {abs(rejections[name] - transistors):.4f}")
             return 0
         print(f"gain_step_db = {gainfit.step_db(gains['high'], gains['low']):.4f}")
         for name in RANGES:
             for hold in gainfit.hold_times(released(files[name]), vdd, SETTLE, RECORD, HOLD_SHARE):
                 print(f"hold_ps = {hold * 1e12:.2f}")
+        for name, gain in model_figures.model_gains(folder, parameters).items():
+            print(f"model_gain_{name}_db = {gain:.4f}")
+            print(f"agree_{name}_db = {abs(gain - gains[name]):.4f}")
     except gainfit.FitError as error:
         print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    except model_figures.ERRORS as error:
+        print(f"conversion: model: {error}", file=sys.stderr)
         return 1
     return 0
 

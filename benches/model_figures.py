@@ -1,0 +1,70 @@
+"""Figures of the real-number model, with parameters from block simulations at the bench's own corner."""
+
+import json
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import model  # noqa: E402
+import params  # noqa: E402
+import sweep  # noqa: E402
+
+RANGES = ("high", "low")
+ERRORS = (model.ModelError, measure.MeasureError, params.ParamsError, KeyError, TypeError, ValueError)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise params.ParamsError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def corner_parameters(folder, ranges=RANGES):
+    """The model's parameters from this corner's block simulations, also written to params.json in folder."""
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise params.ParamsError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
+    parameters = params.extract(folder, header, netlist, vdd, ranges)
+    (folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def model_gains(folder, parameters, ranges=RANGES):
+    """Gain in dB of the wanted tone of each range, as the conversion bench drives the transistors."""
+    runner = model.Model(folder / "model")
+    return {name: sweep.tone_gain(runner, parameters, name, 0, 1, f"{name}_wanted")[0] for name in ranges}
+
+
+def model_aliases(folder, parameters, ranges=RANGES):
+    runner = model.Model(folder / "model")
+    return {name: sweep.alias_rejection(runner, parameters, name)[1] for name in ranges}
+
+
+def main(arguments):
+    """model: gain, alias and IIP3 of both ranges; spur: the rotation spur of both ranges."""
+    if arguments not in (["model"], ["spur"]):
+        print(f"model_figures: usage: model_figures.py model|spur, not {' '.join(arguments) or 'nothing'}", file=sys.stderr)
+        return 2
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        parameters = corner_parameters(folder)
+        runner = model.Model(folder / "model")
+        if arguments == ["model"]:
+            sweep.figures(runner, parameters, RANGES)
+        else:
+            sweep.spurs(runner, parameters, RANGES)
+    except ERRORS as error:
+        print(f"model_figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
