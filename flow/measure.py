@@ -60,6 +60,8 @@ def timing(text, library, outputs):
     corner = re.search(r"^corner (\S+)$", text, re.MULTILINE)
     if not corner or corner.group(1) != library:
         raise ReportError(f"report is not of the {library} library")
+    if one_number(text, rf"^Found ({NUMBER}) unannotated drivers\.$", "parasitic annotation") != 0:
+        raise ReportError(f"drivers without parasitics in the {library} report")
     setup = one_number(text, rf"^worst slack max ({NUMBER})$", "worst setup slack")
     hold = one_number(text, rf"^worst slack min ({NUMBER})$", "worst hold slack")
     late = output_table(text, "max_delay/setup group clk")

@@ -22,3 +22,4 @@ report_checks -path_delay max -to [all_outputs] -endpoint_path_count 1 -group_pa
 report_checks -path_delay min -to [all_outputs] -endpoint_path_count 1 -group_path_count 100 -format end -digits 4 >> $report
 report_checks -path_delay max -digits 4 -fields {slew cap} >> $report
 report_checks -path_delay min -digits 4 -fields {slew cap} >> $report
+report_parasitic_annotation >> $report
