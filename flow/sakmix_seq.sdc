@@ -13,11 +13,14 @@ if {[info exists ::env(SEQ_DELAY_NS)]} {
   set seq_delay 0.75
 }
 
-# the retime registers hold their input until their own clock buffer has closed the master latch
+# A transient of the retime schematic alone, drivers loaded, kept the old phase
+# when the data rose 20 ps (ff_cold) or 30 ps (ss_cold) after clk. The 0.2 ns
+# taken here leaves the rest for clock skew between the two blocks.
 set retime_hold 0.2
 
 # ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# retime register input and the wire to it, estimated
 set_load 0.02 [all_outputs]
 set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {rst_n range_hi}]
 
