@@ -51,7 +51,10 @@ def main():
         delays = measure.seq_delays(LIMITS.read_text())
 
         if not arguments.reports_only:
-            if work.exists():
+            # only a folder that an earlier run left is emptied
+            if work.exists() and any(work.iterdir()):
+                if not (work / "make.log").is_file():
+                    raise RuntimeError(f"{work} is not empty and holds no earlier run")
                 subprocess.run(["rm", "-rf", str(work)], check=True)
             work.mkdir(parents=True)
 
