@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -31,5 +32,5 @@ def test_sequencer_testbench_catches_reversed_rotation(tmp_path):
                       + source.replace(rotate, "phase <= {phase[0], phase[3:1]};"))
     result = subprocess.run(["sh", str(HERE / "run.sh")], capture_output=True, text=True,
                             env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SEQ_RTL": str(broken)})
-    assert result.returncode != 0
-    assert "failures = 0" not in result.stdout
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^failures = [1-9][0-9]*$", result.stdout, re.M), result.stdout
