@@ -1,0 +1,280 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import params  # noqa: E402
+
+LO_HZ = 2.4e9
+SCALES = (0.15, 0.15)
+KNOWN = {(1, 0): -10e-3, (0, 1): -0.2e-3, (2, 0): 0.4e-3, (3, 0): 1.5e-3, (1, 1): 0.3e-3, (0, 2): -0.1e-3, (2, 1): 0.2e-3}
+
+
+def polynomial(vin, vx, known=KNOWN, scales=SCALES):
+    return sum(value * (vin / scales[0]) ** j * (vx / scales[1]) ** k for (j, k), value in known.items())
+
+
+def transconductor_record(delay=12e-12, slope_f=-240e-15, ports=(0.01, 0.05, 0.15), turns=-1, swing=0.15, known=KNOWN):
+    """Drive, x' swing and the current that a memoryless transconductor with a delay and a capacitor at x' would give."""
+    points, windows = params.envelope(ports, LO_HZ)
+    stop = windows[-1][1] + 0.5 / LO_HZ
+    # uneven steps, as a simulator takes them
+    steps = (1 + 0.5 * numpy.sin(numpy.arange(200000) * 0.37)) / (LO_HZ * 80)
+    time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    time = time[time <= stop + 1e-12]
+    carrier = 2 * math.pi * LO_HZ
+
+    def drive(at):
+        return numpy.interp(at, *zip(*points)) * numpy.sin(carrier * at)
+
+    x_hz = LO_HZ * (params.CYCLES + turns) / params.CYCLES
+    vx = swing * numpy.sin(2 * math.pi * x_hz * time + 0.4)
+    slope = swing * 2 * math.pi * x_hz * numpy.cos(2 * math.pi * x_hz * time + 0.4)
+    current = polynomial(drive(time - delay), vx, known) + slope_f * slope
+    return {"time": time, "vin": drive(time), "vx": vx, "current": current}, windows
+
+
+@pytest.fixture(scope="module")
+def known_fit():
+    waves, windows = transconductor_record()
+    return params.fit_transconductance(waves, windows, LO_HZ, SCALES)
+
+
+def test_fit_recovers_known_coefficients(known_fit):
+    for (j, k), value in KNOWN.items():
+        assert known_fit["coefficients"][j][k] == pytest.approx(value, rel=2e-3, abs=2e-7)
+    assert known_fit["coefficients"][5][0] == pytest.approx(0, abs=1e-6)
+    assert known_fit["residual_pct"] < 0.01
+
+
+def test_fit_recovers_known_delay_and_slope(known_fit):
+    assert known_fit["delay_s"] == pytest.approx(12e-12, abs=0.01e-12)
+    assert known_fit["slope_f"] == pytest.approx(-240e-15, rel=1e-4)
+
+
+def test_fit_keeps_the_sign_of_the_current():
+    flipped = {key: -value for key, value in KNOWN.items()}
+    waves, windows = transconductor_record(known=flipped)
+    fit = params.fit_transconductance(waves, windows, LO_HZ, SCALES)
+    assert params.linear_gm(fit) == pytest.approx(10e-3 / 0.15, rel=2e-3)
+
+
+def test_fit_keeps_the_sign_of_the_delay():
+    waves, windows = transconductor_record(delay=-20e-12)
+    fit = params.fit_transconductance(waves, windows, LO_HZ, SCALES)
+    assert fit["delay_s"] == pytest.approx(-20e-12, abs=0.01e-12)
+
+
+def test_linear_gm_reads_the_first_order_term(known_fit):
+    assert params.linear_gm(known_fit) == pytest.approx(-10e-3 / 0.15, rel=2e-3)
+
+
+def test_doubled_current_reads_double_gm():
+    doubled = {key: 2 * value for key, value in KNOWN.items()}
+    waves, windows = transconductor_record(known=doubled)
+    fit = params.fit_transconductance(waves, windows, LO_HZ, SCALES)
+    assert params.linear_gm(fit) == pytest.approx(-20e-3 / 0.15, rel=2e-3)
+
+
+def test_check_passes_the_same_device_on_another_run(known_fit):
+    waves, windows = transconductor_record(ports=(0.02, 0.1), turns=1, swing=0.1)
+    assert params.check_transconductance(known_fit, waves, windows, LO_HZ) < 0.01
+
+
+def test_check_catches_another_device(known_fit):
+    other = dict(KNOWN)
+    other[(3, 0)] = -KNOWN[(3, 0)]
+    waves, windows = transconductor_record(ports=(0.02, 0.1), turns=1, swing=0.1, known=other)
+    assert params.check_transconductance(known_fit, waves, windows, LO_HZ) > 1
+
+
+def test_fit_without_current_fails():
+    waves, windows = transconductor_record()
+    waves["current"] = numpy.zeros_like(waves["current"])
+    with pytest.raises(params.ParamsError, match="no current"):
+        params.fit_transconductance(waves, windows, LO_HZ, SCALES)
+
+
+def test_window_outside_the_run_fails():
+    waves, windows = transconductor_record()
+    with pytest.raises(params.ParamsError, match="outside the run"):
+        params.fit_transconductance(waves, windows + [(windows[-1][1], windows[-1][1] + 5e-9)], LO_HZ, SCALES)
+
+
+def test_admittance_gives_resistance_and_capacitance():
+    resistance, capacitance = params.admittance(1 / 1200, 2 * math.pi * LO_HZ * 300e-15, LO_HZ)
+    assert resistance == pytest.approx(1200, rel=1e-12)
+    assert capacitance == pytest.approx(300e-15, rel=1e-12)
+
+
+def test_admittance_without_conductance_fails():
+    with pytest.raises(params.ParamsError, match="no positive conductance"):
+        params.admittance(-1e-3, 1e-3, LO_HZ)
+
+
+def test_node_admittance_takes_out_the_bias_resistor():
+    load = complex(1 / 900, 2 * math.pi * LO_HZ * 250e-15)
+    voltage = 1 / (load + 1 / params.BIAS_OHM)
+    real, imaginary = params.node_admittance(voltage.real, voltage.imag)
+    assert real == pytest.approx(load.real, rel=1e-9)
+    assert imaginary == pytest.approx(load.imag, rel=1e-9)
+
+
+def decay_record(share=0.04, start=0.1, period=1 / LO_HZ):
+    time = numpy.linspace(0, 4.2 * period, 400)
+    # a ripple at the LO that each cycle repeats, on top of the decay
+    held = start * (1 - share) ** (time / period) * (1 + 0.02 * numpy.sin(2 * math.pi * time / period))
+    return time, held
+
+
+def test_decay_reads_the_share_lost_per_cycle():
+    time, held = decay_record()
+    assert params.decay_per_cycle(time, held, 1 / LO_HZ) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_decay_of_a_negative_difference_reads_the_same():
+    time, held = decay_record(start=-0.1)
+    assert params.decay_per_cycle(time, held, 1 / LO_HZ) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_growing_difference_fails():
+    time, held = decay_record(share=-0.04)
+    with pytest.raises(params.ParamsError, match="grew"):
+        params.decay_per_cycle(time, held, 1 / LO_HZ)
+
+
+def test_short_run_fails():
+    time, held = decay_record()
+    keep = time < 3 / LO_HZ
+    with pytest.raises(params.ParamsError, match="before cycle"):
+        params.decay_per_cycle(time[keep], held[keep], 1 / LO_HZ)
+
+
+def test_cp_from_known_decay():
+    cp, rp, held = 300e-15, 1000.0, 24e-12
+    share = (2 * cp + 1 / (2 * LO_HZ * rp)) / held
+    assert params.cp_from_decay(share, held, LO_HZ, rp) == pytest.approx(cp, rel=1e-12)
+
+
+def test_cp_counts_the_charge_of_both_paths():
+    cp, rp, held = 300e-15, 1000.0, 24e-12
+    once = (cp + 1 / (2 * LO_HZ * rp)) / held
+    assert params.cp_from_decay(once, held, LO_HZ, rp) == pytest.approx(cp / 2, rel=1e-12)
+
+
+def gates(high_p=1.3, high_n=1.25, period=1 / LO_HZ, droop=0.05):
+    """Complementary gates, each high for half a period with a linear droop, so the middle of each high half is known."""
+    time = numpy.linspace(0, 4 * period, 4001)
+    phase = (time / period) % 1.0
+    edge = 0.03
+    rise = numpy.clip(phase / edge, 0, 1)
+    fall = numpy.clip((0.5 + edge - phase) / edge, 0, 1)
+    up_p = numpy.minimum(rise, fall)
+    level_p = high_p - droop * (phase - 0.25) * 2
+    shifted = (phase + 0.5) % 1.0
+    up_n = numpy.minimum(numpy.clip(shifted / edge, 0, 1), numpy.clip((0.5 + edge - shifted) / edge, 0, 1))
+    level_n = high_n - droop * (shifted - 0.25) * 2
+    return time, up_p * level_p, up_n * level_n
+
+
+def test_gate_middle_reads_each_gate_level():
+    time, gate_p, gate_n = gates()
+    values_p = params.gate_mid_high(time, gate_p, gate_n, 1 / LO_HZ)
+    values_n = params.gate_mid_high(time, gate_n, gate_p, 1 / LO_HZ)
+    assert numpy.mean(values_p) == pytest.approx(1.3 - 0.05 * 0.03, abs=2e-3)
+    assert numpy.mean(values_n) == pytest.approx(1.25 - 0.05 * 0.03, abs=2e-3)
+
+
+def test_settled_gate_has_no_offset():
+    time, gate_p, _ = gates(droop=0)
+    level = float(numpy.mean(gate_p[time < 1 / LO_HZ]))
+    assert params.settled_offset(time, gate_p, numpy.full(len(time), level), 1 / LO_HZ) == pytest.approx(0, abs=1e-4)
+    assert params.settled_offset(time, gate_p + 0.01, numpy.full(len(time), level), 1 / LO_HZ) == pytest.approx(0.01, abs=1e-4)
+
+
+def switch_sweep(scale=1.0):
+    gates = numpy.arange(1.1, 1.61, 0.02)
+    conductance = scale * 0.02 * (gates - 0.5)
+    drop_low, drop_high = -0.005 / conductance / 300, 0.005 / conductance / 300
+    return gates, drop_low, drop_high, drop_low * conductance, drop_high * conductance
+
+
+def test_on_resistance_at_known_level():
+    gates, drop_low, drop_high, current_low, current_high = switch_sweep()
+    assert params.on_resistance(gates, drop_low, drop_high, current_low, current_high, 1.3) == pytest.approx(62.5, rel=1e-3)
+
+
+def test_on_resistance_with_currents_swapped_fails():
+    gates, drop_low, drop_high, current_low, current_high = switch_sweep()
+    with pytest.raises(params.ParamsError, match="does not rise"):
+        params.on_resistance(gates, drop_low, drop_high, current_high, current_low, 1.3)
+
+
+def test_on_resistance_outside_the_sweep_fails():
+    gates, *rest = switch_sweep()
+    with pytest.raises(params.ParamsError, match="outside the sweep"):
+        params.on_resistance(gates, *rest, 1.8)
+
+
+def test_closed_form_gain_of_known_parameters():
+    band = {"lo_hz": 2.4e9, "n": 8, "rp_ohm": 1000.0, "cp_f": 300e-15,
+            "gm": {"in_scale": 0.1, "x_scale": 0.1, "coefficients": [[0, 0], [-5e-3, 0]]}}
+    parameters = {"ranges": {"high": band}, "ch_f": [16e-12, 16e-12], "cr_f": [[8e-12] * 4] * 2,
+                  "read_bus_f": [0.0, 0.0], "sf_gain": 0.9}
+    load = 2.4e9 / 8 * 8e-12 + 2 * 2.4e9 * 300e-15 + 1 / 2000
+    expected = 20 * math.log10(2 / math.pi * 0.05 / load * 2 * 0.9)
+    at_lo, at_tone = params.closed_form_gain(parameters, "high")
+    assert at_lo == pytest.approx(expected, abs=1e-9)
+    history = 16 / 24
+    droop = abs((1 - history) / (1 - history * numpy.exp(-2j * math.pi / 32)))
+    assert at_tone == pytest.approx(expected + 20 * math.log10(droop), abs=1e-9)
+
+
+def test_columns_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time  vin  current\n 0 1 2\n 1e-9 3 4\n")
+    table = params.read_columns(path, ["current", "vin"])
+    assert list(table["current"]) == [2, 4]
+    assert list(table["vin"]) == [1, 3]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "is empty"),
+    (" time current\n", "no values"),
+    (" time vin\n 0 1\n", "no column current"),
+    (" time current\n 0 1x\n", "not a number"),
+    (" time current\n 0 1 2\n", "fields where the header"),
+    (" time current\n 0 nan\n", "not finite"),
+])
+def test_garbled_output_fails(tmp_path, text, message):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(params.ParamsError, match=message):
+        params.read_columns(path, ["current"])
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(params.ParamsError, match="cannot read"):
+        params.read_columns(tmp_path / "absent.dat", ["current"])
+
+
+def test_value_of_a_sweep_fails(tmp_path):
+    path = tmp_path / "op.dat"
+    path.write_text(" v-sweep ratio\n 0 0.5\n 1 0.6\n")
+    with pytest.raises(params.ParamsError, match="2 values"):
+        params.read_value(path, "ratio")
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nlet x = v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(params.ParamsError, match="ngspice"):
+        params.simulate(tmp_path, "broken", deck)
+
+
+def test_unknown_range_fails(tmp_path):
+    with pytest.raises(params.ParamsError, match="unknown range"):
+        params.extract(tmp_path, "header.spice", "cells.spice", 1.2, ranges=("middle",))
