@@ -11,7 +11,6 @@ import sys
 
 import numpy
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 RANGES = {"high": (2.4e9, 8, 1), "low": (1.2e9, 4, 0)}
 VCM = 0.35
 # ngspice reports these and carries on, so the run would look complete
@@ -30,6 +29,8 @@ FIT_SWING, CHECK_SWING = 0.15, 0.1
 X_SCALE = 0.15
 ORDERS = (5, 3, 5)
 CYCLES = 16
+# each amplitude step waits for x alone; the nmos gate's self-bias drifts for microseconds under large
+# drive, which no run here can afford, and moved the fitted Gm by 0.1 % over 500 ns at 0.3 V
 RAMP_CYCLES, SETTLE_CYCLES = 2, 5
 SAMPLES_PER_CYCLE = 64
 
@@ -92,14 +93,6 @@ def read_waves(path, names):
     if len(waves["time"]) < 4 or numpy.any(numpy.diff(waves["time"]) <= 0):
         raise ParamsError(f"{path} has fewer than four time points or time points out of order")
     return waves
-
-
-def read_value(path, name):
-    """The single value of a column written by an op or a one-point ac analysis."""
-    values = read_columns(path, [name])[name]
-    if len(values) != 1:
-        raise ParamsError(f"{path} holds {len(values)} values of {name} where one was expected")
-    return float(values[0])
 
 
 def resample(time, values, grid):
@@ -433,24 +426,21 @@ xgm rf_in xp ibias vbn vdd 0 sakmix_gm
 xcore xp lop lon on idle idle idle on on on on idle idle idle idle idle on on on vcm read_p read_n range_hi vdd 0 sakmix_core
 
 * probe: gates held at vss and x' biased at vcm, while hold is high
+* behavioural conductances stand in for switches, since ngspice takes a sw switch as open in ac
 vhold hold 0 dc 1
-sholdp lop 0 hold 0 holding
-sholdn lon 0 hold 0 holding
+bholdp lop 0 i = v(hold)*v(lop)
+bholdn lon 0 i = v(hold)*v(lon)
 vbias xbias 0 {VCM}
-sbias xbias xp hold 0 biasing
+bbias xp xbias i = v(hold)*v(xp, xbias)/{BIAS_OHM:g}
 iprobe 0 xp dc 0 ac 1
-.model holding sw(vt=0.5 vh=0 ron=1 roff=1e12)
-.model biasing sw(vt=0.5 vh=0 ron={BIAS_OHM:g} roff=1e12)
 
 * gate start levels, forced while the run's operating point is found and released at once
 vstartp startp 0 0
 vstartn startn 0 0
 vforce force 0 dc 0
 vrelease release 0 pwl(0 1 1p 0)
-sforcep startp lopf force 0 holding
-sforcen startn lonf force 0 holding
-sreleasep lopf lop release 0 holding
-sreleasen lonf lon release 0 holding
+bforcep lop startp i = v(force)*v(release)*v(lop, startp)
+bforcen lon startn i = v(force)*v(release)*v(lon, startn)
 
 .ic v(xcore.yp)={VCM + SPLIT / 2} v(xcore.yn)={VCM - SPLIT / 2}
 .save v(xp) v(lop) v(lon) v(xlo.vref) v(xcore.yp) v(xcore.yn)
@@ -776,6 +766,7 @@ def figures(parameters, extra):
     lines += [("ron_ohm", value) for value in extra["ron_ohm"]]
     lines += [("gate_v", extra["gate_v"])]
     lines += [("sf_gain", value) for value in extra["sf_gains"]]
+    lines += [(f"cpu_{name}_s", value) for name, value in extra["cpu_s"].items()]
     lines += [("cpu_s", sum(extra["cpu_s"].values()))]
     return [f"{name} = {value:.6g}" for name, value in lines]
 

@@ -234,6 +234,16 @@ def test_closed_form_gain_of_known_parameters():
     assert at_tone == pytest.approx(expected + 20 * math.log10(droop), abs=1e-9)
 
 
+def test_closed_form_gain_counts_the_read_bus():
+    band = {"lo_hz": 1.2e9, "n": 4, "rp_ohm": 1e12, "cp_f": 0.0,
+            "gm": {"in_scale": 0.1, "x_scale": 0.1, "coefficients": [[0, 0], [-5e-3, 0]]}}
+    parameters = {"ranges": {"low": band}, "ch_f": [0.0, 0.0], "cr_f": [[8e-12] * 4] * 2,
+                  "read_bus_f": [2e-12, 2e-12], "sf_gain": 1.0}
+    at_lo, at_tone = params.closed_form_gain(parameters, "low")
+    share = abs(0.5 / (1 - 0.5 * numpy.exp(-2j * math.pi / 32)))
+    assert at_tone - at_lo == pytest.approx(20 * math.log10(share), abs=1e-9)
+
+
 def test_columns_by_name(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text(" time  vin  current\n 0 1 2\n 1e-9 3 4\n")
@@ -262,13 +272,6 @@ def test_missing_output_fails(tmp_path):
         params.read_columns(tmp_path / "absent.dat", ["current"])
 
 
-def test_value_of_a_sweep_fails(tmp_path):
-    path = tmp_path / "op.dat"
-    path.write_text(" v-sweep ratio\n 0 0.5\n 1 0.6\n")
-    with pytest.raises(params.ParamsError, match="2 values"):
-        params.read_value(path, "ratio")
-
-
 def test_ngspice_error_fails(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nlet x = v(nowhere)\n.endc\n.end\n"
     with pytest.raises(params.ParamsError, match="ngspice"):
@@ -278,3 +281,70 @@ def test_ngspice_error_fails(tmp_path):
 def test_unknown_range_fails(tmp_path):
     with pytest.raises(params.ParamsError, match="unknown range"):
         params.extract(tmp_path, "header.spice", "cells.spice", 1.2, ranges=("middle",))
+
+
+STANDINS = ROOT / "tests" / "cases" / "params_standins.spice"
+
+
+def standin_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.option rshunt=1e9\n")
+    return header
+
+
+@pytest.fixture(scope="module")
+def standin_transconductor(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gm")
+    header = standin_header(folder)
+    ports = [port / 2 for port in params.FIT_PORTS]
+    text, windows = params.gm_deck("gm", header, STANDINS, LO_HZ, ports, params.FIT_SWING, -1)
+    params.simulate(folder, "gm", text)
+    text, check_windows = params.gm_deck("check", header, STANDINS, LO_HZ, ports[1::2], params.CHECK_SWING, 1)
+    params.simulate(folder, "check", text)
+    return params.transconductor(folder, "gm", windows, "check", check_windows, LO_HZ)
+
+
+def test_gm_deck_recovers_the_standin(standin_transconductor):
+    fit = standin_transconductor
+    scale = fit["in_scale"]
+    assert params.linear_gm(fit) == pytest.approx(-20e-3, rel=5e-3)
+    assert fit["coefficients"][3][0] == pytest.approx(0.4 * scale ** 3, rel=2e-2)
+    assert fit["coefficients"][0][1] == pytest.approx(-fit["x_scale"] / 1e3, rel=2e-2)
+    assert fit["slope_f"] == pytest.approx(-200e-15, rel=1e-2)
+    assert abs(fit["delay_s"]) < 0.5e-12
+    assert fit["check_pct"] < 1
+
+
+def test_gm_deck_reads_the_port_ratio(standin_transconductor):
+    assert standin_transconductor["port_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert abs(standin_transconductor["gm_ac"]) == pytest.approx(20e-3, rel=1e-6)
+
+
+@pytest.fixture(scope="module")
+def standin_core(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("core")
+    params.simulate(folder, "core", params.core_deck(standin_header(folder), STANDINS, 1.2))
+    return params.core(folder)
+
+
+def test_core_deck_reads_each_capacitor(standin_core):
+    assert standin_core["ch_f"] == pytest.approx([16e-12, 16.5e-12], rel=1e-4)
+    assert standin_core["cr_f"][0] == pytest.approx([8.0e-12, 8.1e-12, 8.2e-12, 8.3e-12], rel=1e-4)
+    assert standin_core["cr_f"][1] == pytest.approx([7.6e-12, 7.7e-12, 7.8e-12, 7.9e-12], rel=1e-4)
+
+
+def test_core_deck_reads_buses_and_followers(standin_core):
+    assert standin_core["read_bus_f"] == pytest.approx([60e-15, 70e-15], rel=1e-4)
+    assert standin_core["sf_gains"] == pytest.approx([0.9, 0.9], rel=1e-9)
+
+
+def test_core_deck_reads_the_switch_resistance(standin_core):
+    assert params.ron_at(standin_core["ron_sweeps"], 1.2) == pytest.approx([50.0, 50.0], rel=1e-3)
+    assert params.ron_at(standin_core["ron_sweeps"], 1.3) == pytest.approx([45.0, 45.0], rel=1e-3)
+
+
+def test_core_deck_without_a_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STANDINS.read_text().split("* followers of gain 0.9")[0])
+    with pytest.raises(params.ParamsError, match="ngspice"):
+        params.simulate(tmp_path, "core", params.core_deck(standin_header(tmp_path), netlist, 1.2))
