@@ -6,7 +6,7 @@ import pathlib
 import subprocess
 import sys
 
-import measure
+import reports
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -48,7 +48,7 @@ def main():
     sdc = FLOW / "sakmix_seq.sdc"
 
     try:
-        delays = measure.seq_delays(LIMITS.read_text())
+        delays = reports.seq_delays(LIMITS.read_text())
 
         if not arguments.reports_only:
             # only a folder that an earlier run left is emptied
@@ -81,11 +81,11 @@ def main():
                        SEQ_LIB=str(platform / "lib" / LIBERTY["typical"]), SEQ_SDC=str(sdc),
                        SEQ_DELAY_NS=str(delays["slow"]), SEQ_VCD=str(work / "activity.vcd"))
             run(["openroad", "-no_init", "-threads", THREADS, "-exit", str(FLOW / "power.tcl")], work / "power.log", env)
-    except (OSError, RuntimeError, measure.ReportError) as error:
+    except (OSError, RuntimeError, reports.ReportError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    return measure.main(work, LIMITS)
+    return reports.main(work, LIMITS)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
-import measure  # noqa: E402
+import reports  # noqa: E402
 
 OUTPUTS = ["adc_en", "phase[0]", "phase[1]", "phase[2]", "phase[3]"]
 BASE = "ihp-sg13g2/sakmix_seq/base"
@@ -61,14 +61,14 @@ def work_tree(tmp_path, skip=()):
 # timing
 
 def test_negative_slack_keeps_its_sign():
-    slow = measure.timing(case("flow_timing_slow.rpt"), "slow", OUTPUTS)
+    slow = reports.timing(case("flow_timing_slow.rpt"), "slow", OUTPUTS)
     assert slow["setup_slack_ns"] == pytest.approx(-0.0421)
     assert slow["hold_slack_ns"] == pytest.approx(0.1873)
 
 
 def test_latest_and_earliest_output_whatever_the_row_order():
-    slow = measure.timing(case("flow_timing_slow.rpt"), "slow", OUTPUTS)
-    fast = measure.timing(case("flow_timing_fast.rpt"), "fast", OUTPUTS)
+    slow = reports.timing(case("flow_timing_slow.rpt"), "slow", OUTPUTS)
+    fast = reports.timing(case("flow_timing_fast.rpt"), "fast", OUTPUTS)
     # slow lists its latest output first and its earliest second; fast its earliest first
     assert slow["latest_output_ns"] == pytest.approx(0.7921)
     assert slow["earliest_output_ns"] == pytest.approx(0.4873)
@@ -77,10 +77,10 @@ def test_latest_and_earliest_output_whatever_the_row_order():
 
 
 def test_report_of_the_other_library_fails():
-    with pytest.raises(measure.ReportError):
-        measure.timing(case("flow_timing_fast.rpt"), "slow", OUTPUTS)
-    with pytest.raises(measure.ReportError):
-        measure.timing(case("flow_timing_slow.rpt"), "fast", OUTPUTS)
+    with pytest.raises(reports.ReportError):
+        reports.timing(case("flow_timing_fast.rpt"), "slow", OUTPUTS)
+    with pytest.raises(reports.ReportError):
+        reports.timing(case("flow_timing_slow.rpt"), "fast", OUTPUTS)
 
 
 @pytest.mark.parametrize("cut", [
@@ -92,8 +92,8 @@ def test_report_of_the_other_library_fails():
 def test_report_with_a_line_missing_fails(cut):
     text = case("flow_timing_slow.rpt")
     assert cut in text
-    with pytest.raises(measure.ReportError):
-        measure.timing(text.replace(cut, "", 1), "slow", OUTPUTS)
+    with pytest.raises(reports.ReportError):
+        reports.timing(text.replace(cut, "", 1), "slow", OUTPUTS)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -104,19 +104,19 @@ def test_report_with_a_line_missing_fails(cut):
 ])
 def test_garbled_report_fails(old, new):
     text = case("flow_timing_slow.rpt")
-    with pytest.raises(measure.ReportError):
-        measure.timing(text.replace(old, new, 1), "slow", OUTPUTS)
+    with pytest.raises(reports.ReportError):
+        reports.timing(text.replace(old, new, 1), "slow", OUTPUTS)
 
 
 def test_empty_report_fails():
-    with pytest.raises(measure.ReportError):
-        measure.timing("", "slow", OUTPUTS)
+    with pytest.raises(reports.ReportError):
+        reports.timing("", "slow", OUTPUTS)
 
 
 # seq_delay_ns of the locked corners
 
 def test_seq_delay_of_each_library_from_the_limits():
-    delays = measure.seq_delays((ROOT / "signoff" / "sakmix.limits.toml").read_text())
+    delays = reports.seq_delays((ROOT / "signoff" / "sakmix.limits.toml").read_text())
     assert delays == {"slow": pytest.approx(0.75), "fast": pytest.approx(0.3)}
 
 
@@ -124,23 +124,23 @@ def test_tightest_seq_delay_of_a_process_wins_in_both_orders():
     corners = ['[[corner]]\nname = "a"\nprocess = "ss"\nparams = {seq_delay_ns = 0.8}\n',
                '[[corner]]\nname = "b"\nprocess = "ss"\nparams = {seq_delay_ns = 0.7}\n',
                '[[corner]]\nname = "c"\nprocess = "ff"\nparams = {seq_delay_ns = 0.3}\n']
-    assert measure.seq_delays("".join(corners))["slow"] == pytest.approx(0.7)
-    assert measure.seq_delays("".join([corners[1], corners[0], corners[2]]))["slow"] == pytest.approx(0.7)
+    assert reports.seq_delays("".join(corners))["slow"] == pytest.approx(0.7)
+    assert reports.seq_delays("".join([corners[1], corners[0], corners[2]]))["slow"] == pytest.approx(0.7)
 
 
 def test_limits_without_a_fast_corner_fail():
-    with pytest.raises(measure.ReportError):
-        measure.seq_delays('[[corner]]\nname = "a"\nprocess = "ss"\nparams = {seq_delay_ns = 0.75}\n')
+    with pytest.raises(reports.ReportError):
+        reports.seq_delays('[[corner]]\nname = "a"\nprocess = "ss"\nparams = {seq_delay_ns = 0.75}\n')
 
 
 # routing
 
 def test_route_violations_counted():
-    assert measure.route_violations(case("flow_route_metrics.json"), case("flow_route_drc.rpt")) == 2
+    assert reports.route_violations(case("flow_route_metrics.json"), case("flow_route_drc.rpt")) == 2
 
 
 def test_clean_route_gives_zero():
-    assert measure.route_violations('{"detailedroute__route__drc_errors": 0}', "") == 0
+    assert reports.route_violations('{"detailedroute__route__drc_errors": 0}', "") == 0
 
 
 @pytest.mark.parametrize("metrics, drc", [
@@ -151,14 +151,14 @@ def test_clean_route_gives_zero():
     ("", ""),
 ])
 def test_route_reports_that_disagree_or_are_cut_fail(metrics, drc):
-    with pytest.raises(measure.ReportError):
-        measure.route_violations(metrics, drc)
+    with pytest.raises(reports.ReportError):
+        reports.route_violations(metrics, drc)
 
 
 # power
 
 def test_power_total_in_milliwatts():
-    assert measure.power_mw(case("flow_power.rpt")) == pytest.approx(0.5100090)
+    assert reports.power_mw(case("flow_power.rpt")) == pytest.approx(0.5100090)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -172,38 +172,38 @@ def test_power_total_in_milliwatts():
 def test_garbled_power_report_fails(old, new):
     text = case("flow_power.rpt")
     assert old in text
-    with pytest.raises(measure.ReportError):
-        measure.power_mw(text.replace(old, new, 1))
+    with pytest.raises(reports.ReportError):
+        reports.power_mw(text.replace(old, new, 1))
 
 
 # activity
 
 def test_high_range_toggle_rates():
-    rates = measure.toggle_rates(vcd(2, 2), "sakmix_seq_activity/dut", ("phase", "adc_en"))
+    rates = reports.toggle_rates(vcd(2, 2), "sakmix_seq_activity/dut", ("phase", "adc_en"))
     assert rates[("phase", 0)] == pytest.approx(0.25, abs=0.02)
     assert rates[("phase", 3)] == pytest.approx(0.25, abs=0.02)
     assert rates[("adc_en", 0)] == pytest.approx(1.0, abs=0.04)
-    measure.high_range_activity(rates)
+    reports.high_range_activity(rates)
 
 
 def test_low_range_dump_is_refused():
-    rates = measure.toggle_rates(vcd(1, 1), "sakmix_seq_activity/dut", ("phase", "adc_en"))
+    rates = reports.toggle_rates(vcd(1, 1), "sakmix_seq_activity/dut", ("phase", "adc_en"))
     assert rates[("phase", 1)] == pytest.approx(0.5, abs=0.04)
-    with pytest.raises(measure.ReportError):
-        measure.high_range_activity(rates)
+    with pytest.raises(reports.ReportError):
+        reports.high_range_activity(rates)
 
 
 def test_dump_without_the_sequencer_fails():
     text = vcd(2, 2).replace("module dut", "module other")
-    with pytest.raises(measure.ReportError):
-        measure.toggle_rates(text, "sakmix_seq_activity/dut", ("phase", "adc_en"))
+    with pytest.raises(reports.ReportError):
+        reports.toggle_rates(text, "sakmix_seq_activity/dut", ("phase", "adc_en"))
 
 
 # whole measurement
 
 def test_figures_of_a_run_slow_then_fast(tmp_path, capsys):
     work = work_tree(tmp_path)
-    assert measure.main(work, ROOT / "signoff" / "sakmix.limits.toml") == 0
+    assert reports.main(work, ROOT / "signoff" / "sakmix.limits.toml") == 0
     figures = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert figures == [
         "setup_slack_ns = -0.0421",
@@ -223,7 +223,7 @@ def test_figures_of_a_run_slow_then_fast(tmp_path, capsys):
 ])
 def test_missing_report_prints_no_figure(tmp_path, capsys, missing):
     work = work_tree(tmp_path, skip=(missing,))
-    assert measure.main(work, ROOT / "signoff" / "sakmix.limits.toml") != 0
+    assert reports.main(work, ROOT / "signoff" / "sakmix.limits.toml") != 0
     assert " = " not in capsys.readouterr().out
 
 
@@ -231,5 +231,5 @@ def test_report_timed_against_another_seq_delay_fails(tmp_path, capsys):
     work = work_tree(tmp_path)
     report = work / f"reports/{BASE}/seq_timing_fast.rpt"
     report.write_text(report.read_text().replace("seq_delay_ns 0.3", "seq_delay_ns 0.45"))
-    assert measure.main(work, ROOT / "signoff" / "sakmix.limits.toml") != 0
+    assert reports.main(work, ROOT / "signoff" / "sakmix.limits.toml") != 0
     assert " = " not in capsys.readouterr().out
