@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim test conversion alias crossed signoff layout clean
+.PHONY: all cosim test conversion alias model-iip3 model-alias crossed signoff layout clean
 
 CORNERS = tt,ss_cold,ss_hot,ff_cold
 
@@ -37,8 +37,15 @@ build/layout/sakmix_core_merged.spice: build/layout/sakmix_core.gds layout/finge
 	$(PYTHON) layout/fingers.py build/extracted/sakmix_core.spice $@
 
 # alias rejection on transistors at every corner, recorded in doc/records/alias.txt
-alias: cosim
+alias: cosim layout
 	sh benches/record.sh alias alias $(CORNERS)
+
+# the model's full two-tone and alias sweeps at every corner, recorded in doc/records
+model-iip3: layout
+	CONFIG=benches/sweeps.toml sh benches/record.sh model-iip3 iip3_sweep $(CORNERS)
+
+model-alias: layout
+	CONFIG=benches/sweeps.toml sh benches/record.sh model-alias alias_sweep $(CORNERS)
 
 signoff: cosim
 	$(SIGNOFF) run signoff/sakmix.toml

@@ -47,19 +47,20 @@ def model_aliases(folder, parameters, ranges=RANGES):
     return {name: sweep.alias_rejection(runner, parameters, name)[1] for name in ranges}
 
 
+# model: gain, alias and IIP3 of both ranges; spur: the rotation spur; iip3 and alias: the full sweeps
+RUNS = {"model": sweep.figures, "spur": sweep.spurs, "iip3": sweep.iip3_sweep, "alias": sweep.alias_sweep}
+
+
 def main(arguments):
-    """model: gain, alias and IIP3 of both ranges; spur: the rotation spur of both ranges."""
-    if arguments not in (["model"], ["spur"]):
-        print(f"model_figures: usage: model_figures.py model|spur, not {' '.join(arguments) or 'nothing'}", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in RUNS:
+        print(f"model_figures: usage: model_figures.py {'|'.join(RUNS)}, not {' '.join(arguments) or 'nothing'}",
+              file=sys.stderr)
         return 2
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         parameters = corner_parameters(folder)
         runner = model.Model(folder / "model")
-        if arguments == ["model"]:
-            sweep.figures(runner, parameters, RANGES)
-        else:
-            sweep.spurs(runner, parameters, RANGES)
+        RUNS[arguments[0]](runner, parameters, RANGES)
     except ERRORS as error:
         print(f"model_figures: {error}", file=sys.stderr)
         return 1

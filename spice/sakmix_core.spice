@@ -16,7 +16,7 @@ XMLR xl range_lo vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16
 XMRN range_lo range_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMRP range_lo range_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* history capacitors, 11.2 pF each
+* history capacitors, two of about 8 pF a path
 XCHP1 yp vss cap_cmim w=73u l=73u
 XCHP2 yp vss cap_cmim w=73u l=73u
 XCHN1 yn vss cap_cmim w=73u l=73u
