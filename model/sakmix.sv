@@ -146,25 +146,52 @@ module sakmix_model (
     return current - vx * rp_conductance;
   endfunction
 
+  // X' is a node of its own: Cp at X', ron from X' to Y of the connected path.
+  // Over a substep the transconductor current is held, and the difference
+  // d = V(X') - V(Y) relaxes with tau = ron Cp C/(Cp + C), so the charge that
+  // reaches Y is exact for the held current; a second pass takes the current
+  // at the mean V(X') of the first.
+  real vx_y = 0.0;
+
+  task automatic relax(input real current, input real step, input real total, output real charge, output real d_end);
+    real tau, settled, decay;
+    tau = ron * cp * total / (cp + total);
+    settled = current * tau / cp;
+    decay = $exp(-step / tau);
+    charge = (settled * step + (vx_y - settled) * tau * (1.0 - decay)) / ron;
+    d_end = settled + (vx_y - settled) * decay;
+  endtask
+
   // integrate the current held since the last event onto the connected path
   task automatic advance();
-    real now, step, current, vx;
+    real now, step, current, vx, charge, d_end, total;
     now = $realtime * SECOND_PER_UNIT;
     step = now - last_time;
     if (step > 0.0 && connected >= 0) begin
       expand_in(held_rf);
-      // vx and the current depend on each other through ron; starting from the
-      // last substep's current, two passes leave an error of (ron/Rp)^2 of the change
-      vx = vy[connected] + last_current * ron;
-      current = transconductor(vx);
-      if (ron != 0.0) begin
+      total = node[connected];
+      if (ron == 0.0 || cp == 0.0) begin
+        // no node at X': vx and the current depend on each other through ron, and
+        // two passes from the last current leave an error of (ron/Rp)^2 of the change
+        vx = vy[connected] + last_current * ron;
+        current = transconductor(vx);
         vx = vy[connected] + current * ron;
         current = transconductor(vx);
+        charge = current * step * total / (total + cp);
+        d_end = 0.0;
+      end else begin
+        vx = vy[connected] + vx_y;
+        current = transconductor(vx);
+        relax(current, step, total, charge, d_end);
+        vx = vy[connected] + 0.5 * charge / total + 0.5 * (vx_y + d_end);
+        current = transconductor(vx);
+        relax(current, step, total, charge, d_end);
       end
       if (held_rf < vin_span[0] || held_rf > vin_span[1] || vx < vx_span[0] || vx > vx_span[1])
         outside_fit++;
-      vy[connected] += current * step / (node[connected] + cp);
-      vp = vy[connected];
+      vy[connected] += charge / total;
+      vx_y = d_end;
+      vp = vy[connected] + vx_y;
       last_current = current;
       substeps++;
     end
@@ -208,18 +235,19 @@ module sakmix_model (
     for (int path = 0; path < 2; path++) begin
       node[path] = ch[path];
       if (active >= 0) begin
-        joined = ch[path] + (path == connected ? cp : 0.0);
+        joined = ch[path];
         vy[path] = joined * vy[path] / (joined + cr[path][active]);
         node[path] += cr[path][active];
       end
     end
-    if (connected >= 0) vp = vy[connected];
+    if (connected >= 0) vp = vy[connected] + vx_y;
   endtask
 
   // Cp leaves the path just left holding its voltage and shares it with the path now connected
   task automatic exchange(input int path);
     vy[path] = (cp * vp + node[path] * vy[path]) / (cp + node[path]);
     vp = vy[path];
+    vx_y = 0.0;
     connected = path;
   endtask
 

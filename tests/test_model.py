@@ -123,10 +123,19 @@ def test_sequencer_and_counter_give_the_same_gain(runner, case):
         assert sequenced == pytest.approx(counted, abs=0.01)
 
 
+def test_switch_and_cp_low_pass_the_current(runner, case):
+    plain, _ = near_dc_gain(runner, linear(case, "high", ron=0.0, cp=300e-15), "high")
+    filtered, _ = near_dc_gain(runner, linear(case, "high", ron=100.0, cp=300e-15), "high")
+    # ron Cp is a pole at 5.3 GHz on the current, -0.81 dB at 2.4 GHz
+    omega = 2 * math.pi * case["ranges"]["high"]["lo_hz"] * 100.0 * 300e-15
+    assert filtered - plain == pytest.approx(-10 * math.log10(1 + omega ** 2), abs=0.15)
+
+
 def test_gain_and_alias_of_the_case(runner, case):
-    # the case's Gm, Cp and Rp put equation (10) at 23.3 dB high and 24.9 dB low; the
-    # model sits about 1 dB higher because Cp and Rp leak the mean of the rising Y, not the sample
-    for range_name, expected in (("high", 23.5), ("low", 25.2)):
+    # the case's Gm, Cp and Rp put equation (10) at 23.3 dB high and 24.9 dB low; the model
+    # sits near it because Cp and Rp leak the mean of the rising Y, not the sample, which
+    # adds about 1 dB, and ron with Cp filters the current, which takes about as much off
+    for range_name, expected in (("high", 23.0), ("low", 25.0)):
         gain, rejection = sweep.alias_rejection(runner, case, range_name)
         assert gain == pytest.approx(expected, abs=0.5)
         assert 20 < rejection < 35

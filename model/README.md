@@ -4,12 +4,12 @@ sakmix_model (sakmix.sv) is a real-number SystemVerilog model of the transconduc
 
 ## Operation
 
-While LO is high the transconductor drives Y of the + path, and while it is low Y of the - path. On each substep the current into X' is the fit of the parameter file, evaluated at the RF port voltage and at vx = V(Y) + i ron. The fit's own linear vx term is replaced by -vx/Rp. The current is integrated onto Ch, the active Cr and Cp of the connected path.
+While LO is high the transconductor drives Y of the + path, and while it is low Y of the - path. On each substep the current into X' is the fit of the parameter file, evaluated at the RF port voltage and at the voltage of X'. The fit's own linear vx term is replaced by -vx/Rp. X' is a node of its own, with Cp to ground and ron to Y of the connected path, which holds Ch and the active Cr. Over a substep the current is held, and the difference between X' and Y relaxes with the time constant of ron and Cp, so the charge that reaches Y is exact for the held current. A second pass takes the current at the mean voltage of X' over the substep. Without Cp or ron, X' follows V(Y) + i ron.
 
 At each LO edge the model does three things in order:
 
 1. If phase has changed since the edge before, the Cr that was integrating leaves with its charge and is read, and the Cr named by phase joins Ch with no charge.
-2. Cp, which holds the voltage of the path just left, shares its charge with the path now connected.
+2. Cp, which holds the voltage of X' at the end of the half-cycle just ended, shares its charge with the path now connected.
 3. The strobe rises on the edge after a read and falls on the next one.
 
 A read stacks the two halves of the Cr in series (Cr/4 at twice the sampled voltage) onto the read bus, which keeps its charge from the read before. The outputs are the read-bus voltages times the follower gain. Every voltage is a deviation from the quiescent point.
