@@ -45,7 +45,7 @@ def deck(run, header, netlist, vdd):
     lo_hz, ratio, range_hi = RANGES[name]
     rf_hz = rf_frequency(run)
     slot_ns = ratio / lo_hz * 1e9
-    stop_ns = RELEASE_NS + (SETTLE + RECORD + 5) * slot_ns
+    stop_ns = RELEASE_NS + (SETTLE + RECORD + 3) * slot_ns
     top = (ROOT / "spice" / "sakmix.spice").read_text().replace("$ROOT", str(ROOT))
     return f"""* sakmix conversion, {run.replace("_", " ")} run
 .include "{header}"
