@@ -9,10 +9,12 @@ decimation ratio N follows the range (N = 8 at 2.4 GHz, N = 4 at 1.2 GHz), so
 that every rotating capacitor integrates for the same 3.33 ns and the gain and
 the IIR corner are the same in both ranges.
 
-The sampler core is drawn in Magic and every simulation below uses its
-extraction (capacitance only). The other blocks are transistor schematics
-with junction areas and estimated wire loads. All figures come from ngspice 45
-with the kit's models, and the run that made each table is named under it.
+The sampler core is drawn in Magic and every transistor simulation below uses
+its extraction (capacitance only). The other blocks are transistor schematics
+with junction areas and estimated wire loads. The figures come from ngspice 45
+with the kit's models, from a real-number model whose parameters come from
+block simulations at the same corner, or from the sequencer's stock OpenROAD
+flow, and each table names the run that made it and its source.
 
 Operation
 ---------
@@ -31,7 +33,8 @@ Cr is fout Cr / (2 pi (Ch + Cr)) = 15.9 MHz.
 The capacitance at X and X' carries charge from one path to the other at
 every LO crossing. That leak tapers the N-cycle window and sets the alias
 rejection, so the cascodes are minimum length and narrow, and Cc is small
-enough to hide part of the capacitance at X from X'.
+enough to hide part of the capacitance at X from X'. The same capacitance and
+the LO switch's resistance form a pole on the RF current near 4 to 6 GHz.
 
 The LO buffer makes two overlapping phases and AC-couples them onto the switch
 gates at a level set by a diode-connected minimum-length device, so that the
@@ -72,119 +75,122 @@ The first 16 output samples after reset are settling.
 The RF input is terminated by the rppd shunt in parallel with the
 transconductor's gates. Its return loss at 2.4 GHz is 4.3 to 4.7 dB over the
 corners (S11 of -4.35 to -4.68 dB, ``benches/gm.sp`` in the ``signoff run`` of
-commit a43ffa5, schematic), so the port voltage is about 0.7 of the source
-EMF's half.
+commit a43ffa5, schematic). The port voltage is 0.36 to 0.37 of the source EMF
+at 2.4 GHz and 0.43 to 0.44 at 1.2 GHz (the model bench's AC runs at tt and
+ss_cold).
 
 Output timing
 -------------
 
 A read slot lasts one output period (3.33 ns). RD of a capacitor rises once
 its INT and BPV are off and the read before it has ended, about 0.9 ns after
-the sampling edge at tt and 1.3 ns at ss_cold; adc_clk rises at the end of the
+the sampling edge at tt and 1.3 ns at ss_cold. adc_clk rises at the end of the
 read slot, 2.45 ns (tt) and 2.05 ns (ss_cold) after RD, and the ADC samples
 out_p - out_n on that edge. RD then stays on for 0.45 to 0.90 ns more (ff_cold
 to ss_cold), so the output holds after the edge (``signoff sim`` of the retime
-bench on commit a5f9cab, driving the extracted core). The output_hold row
-measures the time from each rising edge of adc_clk until out_p - out_n has
-moved by 0.1 % of the output tone's amplitude, and holds it to at least 100 ps
-in both ranges at every corner; the sign-off below gives at least 128.7 ps
-(ss_cold). The ADC must take its sample
-within that time of the edge it receives.
+bench on commit a5f9cab, driving the extracted core).
+
+The output is valid from the end of the follower's settling until RD falls.
+The output_hold row measures the time from each rising edge of adc_clk until
+out_p - out_n has moved by 0.1 % of the output tone's amplitude, and holds it
+to at least 100 ps in both ranges at every corner. The ADC must take its
+sample within that time of the edge it receives.
 
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/sakmix.toml`` inside
-``.ci/run`` on a clean clone of commit a43ffa5, on the extracted core. The tone sits
-1/32 of the output rate above the LO, and the source has a 10 mV EMF behind
-50 ohm (about 3.5 mV at the port). The gain is the differential output at the
-adc_clk instants over the RF port voltage, fitted over 32 samples after 16 of
-settling. The alias tone sits one output rate higher and is fitted the same
-way.
+@@PERFORMANCE_INTRO@@
 
-==========  ========  ========  ========  ========  =========================
-Figure      tt        ss_cold   ss_hot    ff_cold   Limit
-==========  ========  ========  ========  ========  =========================
-Gain, 2.4   24.04 dB  22.16 dB  20.67 dB  26.13 dB  at least 18 dB
-Gain, 1.2   25.32 dB  24.02 dB  22.59 dB  27.42 dB  at least 18 dB
-Step        1.28 dB   1.86 dB   1.93 dB   1.28 dB   at most 3 dB (stretch 1)
-Alias, 2.4                                25.65 dB   at least 25 dB
-Alias, 1.2                                27.02 dB   at least 25 dB
-Hold        445.3 ps  128.7 ps  291.6 ps  302.6 ps  at least 100 ps
-==========  ========  ========  ========  ========  =========================
+.. include:: performance.rst
 
-The gain step misses the 1 dB stretch goal. The alias rejection is held on
-transistors at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
-the largest share. ``make alias`` runs it at all four corners and keeps the
-result in ``doc/records/alias.txt``; its run on commit a5f9cab (extracted core)
-gave:
+The tone sits 1/32 of the output rate above the LO, and the source has a 10 mV
+EMF behind 50 ohm. The gain is the differential output at the adc_clk instants
+over the RF port voltage, fitted over 32 samples after 16 of settling. The
+transistor alias runs put the tone one output rate higher and fit it the same
+way; they run at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
+the largest share.
 
-==========  ========  ========  ========  ========
-Alias       tt        ss_cold   ss_hot    ff_cold
-==========  ========  ========  ========  ========
-2.4 GHz     26.18 dB  27.24 dB  27.12 dB  25.65 dB
-1.2 GHz     27.76 dB  29.75 dB  29.70 dB  27.02 dB
-==========  ========  ========  ========  ========
+@@PERFORMANCE_NOTES@@
 
-Every corner holds the 25 dB of the specification, but the high range at
-ff_cold falls short of the 26.5 dB that the design aimed at on the schematic
-and of the project's goal of 27 dB with the extracted core. The
-specification's alias rows are judged on the real-number model, which is not
-built yet.
+The real-number model
+---------------------
 
-The noise figure is an estimate from ``.noise`` of the transconductor, with
-the white noise folded from the odd LO harmonics, plus the kT/C of Cr.
+``model/sakmix.sv`` is a real-number SystemVerilog model of the
+transconductor, the LO switches, both sampling paths, the stacked read and the
+followers, run in Icarus. It steps charge at every LO edge, with eight
+substeps in each half-cycle. The transconductor's current into X' is a
+polynomial fit of i(vin, vx) over the RF port voltage and the voltage of X',
+from transistor transients of sakmix_gm at the range's LO with X' driven by a
+swinging source, and its delay behind the port voltage. X' carries Cp to
+ground, Rp, and ron to Y of the connected path. At each LO crossing Cp shares
+its charge with the path now connected. The sequencer (``rtl/sakmix_seq.sv``)
+on a divide-by-4 of the LO sets which Cr integrates, so N comes from the logic
+itself.
 
-The rows below come from the same run.
+Each bench that runs the model makes its parameters at its own corner from
+block simulations (``benches/params.py``): the fit above, Rp and Cp at X' with
+the core attached (Cp from the decay of a held difference per LO cycle, which
+counts the LO overlap), Ch, each Cr and the read bus from the extracted core,
+ron from a sweep of the LO switch, and the follower's gain.
 
-=====================================  ====================  ==================
-Figure (worst corner)                  Value                 Limit or budget
-=====================================  ====================  ==================
-Bias loop phase margin                 91.3 deg (ss_cold)    at least 45 deg
-Bias settling after supply ramp        5.09 us (ss_cold)     at most 20 us
-Divider ratio after supply ramp        4.000                 3.95 to 4.05
-Transconductor saturation margin       62.6 mV (ss_cold)     cascodes 60 mV
-                                       21.6 mV (ss_hot)      inputs 15 mV
-LO switch resistance                   91.7 ohm (ss_hot)     at most 100 ohm
-LO gate high level                     1.41 V (ff_cold)      at most 1.45 V
-LO gate edges, 20-80 %                 27.4 ps (ss_hot)      at most 35 ps
-LO overlap at the switch threshold     16.6 ps (ff_cold)     at least 10 ps
-Sampling-edge skew, nominal            0.54 ps (ss_cold)     at most 5 ps
-Non-overlap of one capacitor           118 ps (ff_cold)      at least 50 ps
-X level                                0.50 to 0.60 V        0.35 to 0.73 V
-Follower current-source Vds            0.32 V (ss_cold)      at least 0.3 V
-Read of a -0.1 V sample, ff, 85 C      0.71 % lost           at most 1 %
-DSB noise figure estimate (stretch)    6.62 dB (ss_hot)      at most 12 dB
-Cp at X and X'                         309 fF (ss_cold)      budget 190 fF
-Rp at X, 100 MHz                       1.05 kohm (ss_hot)    budget 2.2 kohm
-Charge lost per LO cycle               4.3 % (ss_cold)       budget 2.7 %
-=====================================  ====================  ==================
+In-band IIP3 takes two tones at bins 8 and 9 of a 256-sample output record
+(fLO + 9.4 MHz and fLO + 10.5 MHz), whose third-order products fall at bins 7
+and 10, inside the output band. Power is the available power of the 50 ohm
+source per tone. The tones are stepped from -45 dBm in 5 dB steps, and the
+intercept is extrapolated from the lowest power at which both products lie at
+least 20 dB above the floor of the record's other bins and both tones lie
+within 1 dB of their gain 20 dB lower. The worse of the two products is
+reported. ``make model-iip3`` runs the whole two-tone sweep up to 1 dB
+compression at every corner and keeps it in ``doc/records/model-iip3.txt``;
+``make model-alias`` sweeps the tone across the output band and every alias at
+fLO plus and minus multiples of fout, kept in ``doc/records/model-alias.txt``.
 
-Under mismatch, the same run's 20 fixed-seed samples at tt gave a sampling
-skew of at most 3.96 ps and a non-overlap of at least 195 ps (retime bench,
-driving the extracted core), and an LO overlap of at least 19.8 ps (LO bench).
-The analog blocks draw 9.85 mW at tt with the 2.4 GHz LO. The differential
-output offset, from 20 samples of a whole-mixer bench at tt, was -4.3 to
-+5.4 mV against a limit of 18 mV (``signoff sim benches/offset.toml``, on an
-earlier sakmix_retime; not run again on these sources).
+The rotation spur takes the Cr of each of 10 fixed-seed mismatch samples of
+the extracted core at tt and reports the largest component at the tone plus a
+multiple of fout/4 in a 128-sample record.
 
-The rows on Cp, Rp and the charge lost per LO cycle miss the budgets of the
-plan, and stand in ``signoff/pending``. The alias rows on transistors are met
-with them.
+``model/check.py`` holds the model to the closed-form leaky charge-sampling
+gain of Z. Ru, E. A. M. Klumperink and B. Nauta, "Discrete-Time Receivers for
+Software-Defined Radio: Challenges and Solutions", Section IV, equations (9)
+to (12), with Gm 20 mS, Ch 10 pF, Cr 500 fF, Rp 10 kohm and Cp 10 fF at N = 1
+over a decade of LO, and to the 20 log N rise with Rp open and Cp zero.
 
-Sequencer rows (failures and unknown outputs after reset in Icarus) are both
-zero. The sequencer flow and the model rows are not built yet.
+Curves
+------
 
-Conversion
-----------
+.. image:: gain_lo.png
+
+Gain against LO frequency in both ranges, from the model with the parameters
+that the model bench made at tt. @@CURVE_RUN@@
+
+.. image:: alias_offset.png
+
+Gain across the output band, and the rejection of each alias at fLO plus and
+minus multiples of fout, from the same parameters.
+
+.. image:: iip3.png
+
+The two-tone test of both ranges from the same parameters, with the point the
+intercept is extrapolated from.
+
+.. image:: spur.png
+
+The output spectrum of the high range with the Cr values of the first mismatch
+sample of the spur bench, with the rotation-pattern spurs marked.
+``doc/model_plots.py`` draws these four plots.
 
 .. image:: conversion_tt.png
 
 The differential output sampled at the rising edges of adc_clk, at tt, with a
-tone 1/32 of the output rate above the LO at the RF port. The shaded record is
-the one the gain is fitted over. The waveforms come from ``signoff sim
-signoff/sakmix.toml conversion`` at tt on commit a5f9cab, with the core
-extracted, and ``doc/plots.py`` draws the plot.
+tone 1/32 of the output rate above the LO at the RF port, on transistors with
+the core extracted. The shaded record is the one the gain is fitted over.
+``doc/plots.py`` draws it from the waveforms of the conversion bench.
+@@CONVERSION_RUN@@
+
+Sequencer
+---------
+
+@@SEQUENCER@@
 
 Layout of the sampler core
 --------------------------
@@ -197,8 +203,11 @@ about the centre row, which carries X' between the two LO switches, the
 stack-return divider and its decoupling. Each path holds its eight Cr halves
 in a 2 by 4 common-centroid pattern, with Ch at the ends of the lower row and
 the vcm decoupling at the ends of the upper row, so that every half has a MIM
-neighbour at the same spacing. The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its schematic in LVS, and its X' carries 48 fF with the LO switches off (``signoff sim`` of ``signoff/sakmix_core.toml``, core_xp, ss_hot). ``doc/layout_png.py`` draws the
-picture from the built GDS.
+neighbour at the same spacing. @@LAYOUT@@ ``doc/layout_png.py`` draws the
+picture from the built GDS. Magic writes every finger as a device of its own;
+``layout/fingers.py`` merges the fingers of each device into one instance with
+a multiplier for the benches of ``signoff/sakmix.toml``, which keeps the
+extracted capacitance and cuts each transient by more than half.
 
 Open items
 ----------

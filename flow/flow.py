@@ -44,7 +44,7 @@ def main():
         return 1
     platform = pathlib.Path(flow_home, "platforms", "ihp-sg13g2")
     results = work / "results/ihp-sg13g2/sakmix_seq/base"
-    reports = work / "reports/ihp-sg13g2/sakmix_seq/base"
+    report_folder = work / "reports/ihp-sg13g2/sakmix_seq/base"
     sdc = FLOW / "sakmix_seq.sdc"
 
     try:
@@ -64,7 +64,7 @@ def main():
 
             # each library alone, with its own seq_delay_ns
             for library in ("slow", "fast"):
-                env = dict(os.environ, RESULTS_DIR=str(results), REPORTS_DIR=str(reports), SEQ_CORNER=library,
+                env = dict(os.environ, RESULTS_DIR=str(results), REPORTS_DIR=str(report_folder), SEQ_CORNER=library,
                            SEQ_DELAY_NS=str(delays[library]), SEQ_LIB=str(platform / "lib" / LIBERTY[library]),
                            SEQ_SDC=str(sdc))
                 run(["openroad", "-no_init", "-threads", THREADS, "-exit", str(FLOW / "timing.tcl")],
@@ -77,7 +77,7 @@ def main():
             run(["vvp", "-n", str(work / "activity.vvp")], work / "activity.log")
 
             # power at the typical library
-            env = dict(os.environ, RESULTS_DIR=str(results), REPORTS_DIR=str(reports),
+            env = dict(os.environ, RESULTS_DIR=str(results), REPORTS_DIR=str(report_folder),
                        SEQ_LIB=str(platform / "lib" / LIBERTY["typical"]), SEQ_SDC=str(sdc),
                        SEQ_DELAY_NS=str(delays["slow"]), SEQ_VCD=str(work / "activity.vcd"))
             run(["openroad", "-no_init", "-threads", THREADS, "-exit", str(FLOW / "power.tcl")], work / "power.log", env)
