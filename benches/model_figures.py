@@ -1,6 +1,5 @@
 """Figures of the real-number model, with parameters from block simulations at the bench's own corner."""
 
-import json
 import os
 import pathlib
 import sys
@@ -26,14 +25,7 @@ def environment(name):
 
 def corner_parameters(folder, ranges=RANGES):
     """The model's parameters from this corner's block simulations, also written to params.json in folder."""
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    try:
-        vdd = float(environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise params.ParamsError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
-    parameters = params.extract(folder, header, netlist, vdd, ranges)
-    (folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    return parameters
+    return params.from_environment(folder, ranges)
 
 
 def model_gains(folder, parameters, ranges=RANGES):

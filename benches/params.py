@@ -778,18 +778,22 @@ def environment(name):
     return value
 
 
-def main(arguments):
-    ranges = tuple(arguments) or tuple(RANGES)
+def from_environment(folder, ranges=tuple(RANGES), report=None):
+    """The parameters at the corner that signoff's environment names, also written to params.json in folder."""
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise ParamsError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise ParamsError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
+    parameters = extract(folder, header, netlist, vdd, ranges, report=report)
+    (pathlib.Path(folder) / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def main(arguments):
+    try:
         extra = {}
-        parameters = extract(folder, header, netlist, vdd, ranges, report=extra)
-        (folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        parameters = from_environment(pathlib.Path(environment("SIGNOFF_DIR")), tuple(arguments) or tuple(RANGES), extra)
         print("\n".join(figures(parameters, extra)))
     except ParamsError as error:
         print(f"params: {error}", file=sys.stderr)
