@@ -16,7 +16,7 @@ build/cosim/sakmix_seq_cosim.so: rtl/sakmix_seq.sv rtl/sakmix_seq_cosim.sv rtl/b
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-conversion: cosim
+conversion: cosim layout
 	$(SIGNOFF) sim signoff/sakmix.toml conversion --corner $(CORNER)
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -47,7 +47,7 @@ model-iip3: layout
 model-alias: layout
 	CONFIG=benches/sweeps.toml sh benches/record.sh model-alias alias_sweep $(CORNERS)
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run signoff/sakmix.toml
 
 # block benches at the crossed corners, outside ci; JOBS sets the parallel runs
