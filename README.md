@@ -41,11 +41,11 @@ make conversion     # both ranges at the typical corner, through signoff sim
 make test           # tests of the measurement code and the sequencer
 ```
 
-`make conversion CORNER=ss_cold` runs another corner. `make layout` draws the sampler core into build/layout, `make alias` runs the transistor alias bench at all four corners and keeps its output in doc/records/alias.txt, and `make signoff` runs the whole sign-off of signoff/sakmix.toml (signoff/sakmix_core.toml holds the drawn core alone, with its DRC and LVS).
+`make conversion CORNER=ss_cold` runs another corner. `make layout` draws the sampler core into build/layout and writes the merged netlist of its extraction that the benches simulate. `make alias` runs the transistor alias bench at all four corners and keeps its output in doc/records/alias.txt. `make model-iip3` and `make model-alias` run the real-number model's full two-tone sweep (from -45 dBm to 1 dB compression) and alias sweep (across the output band and at every alias of fLO plus and minus multiples of fout) at all four corners, each with parameters from block simulations at its corner, and keep them in doc/records. `make signoff` runs the whole sign-off of signoff/sakmix.toml (signoff/sakmix_core.toml holds the drawn core alone, with its DRC and LVS).
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, where each open row gives its reason.
 
-It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout with its Python module, and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Layout of the repository
 
@@ -53,8 +53,10 @@ It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Mag
 |---|---|
 | spice/ | one subcircuit a file, and the top cell sakmix.spice |
 | rtl/ | the rotation sequencer and its co-simulation top |
-| layout/ | the Magic script that draws sakmix_core from its schematic |
-| benches/ | ngspice decks and the conversion-gain measurement |
+| model/ | the real-number model of the sampler, its testbench, measurements and sweeps |
+| flow/ | the script, configuration and constraints that take the sequencer through OpenROAD |
+| layout/ | the Magic script that draws sakmix_core from its schematic, and the finger merge of its extraction |
+| benches/ | ngspice decks, the conversion-gain measurement and the model's parameter extraction |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
 | tests/ | tests of the measurement code, the sequencer testbench, test inputs in cases/ |
 | doc/ | datasheet, design review, design notes, records of the longer sweeps |
