@@ -75,9 +75,9 @@ The first 16 output samples after reset are settling.
 The RF input is terminated by the rppd shunt in parallel with the
 transconductor's gates. Its return loss at 2.4 GHz is 4.3 to 4.7 dB over the
 corners (S11 of -4.35 to -4.68 dB, ``benches/gm.sp`` in the ``signoff run`` of
-commit a43ffa5, schematic). The port voltage is 0.36 to 0.37 of the source EMF
-at 2.4 GHz and 0.43 to 0.44 at 1.2 GHz (the model bench's AC runs at tt and
-ss_cold).
+commit a43ffa5, schematic). The port voltage is 0.34 to 0.38 of the source EMF
+at 2.4 GHz and 0.41 to 0.45 at 1.2 GHz over the corners (AC runs of the model
+bench in the CI run of commit 51a6f57, schematic).
 
 Output timing
 -------------
@@ -99,7 +99,14 @@ sample within that time of the edge it receives.
 Performance
 -----------
 
-@@PERFORMANCE_INTRO@@
+The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit 51a6f57, which ended in SIGNOFF OPEN with every failure
+listed in ``signoff/pending``, and ``doc/performance.py`` writes it from that
+run's values. Min and Max span the four corners, or the mismatch samples where
+a row has them, and tt is the value at the typical corner (the worst one where a
+bench prints several). The source says whether a figure comes from the model,
+from transistors with the core extracted, from transistor schematics alone
+(the blocks that do not include the core), from the RTL or from the routed
+sequencer.
 
 .. include:: performance.rst
 
@@ -110,7 +117,47 @@ transistor alias runs put the tone one output rate higher and fit it the same
 way; they run at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
 the largest share.
 
-@@PERFORMANCE_NOTES@@
+The same run gave, at each corner:
+
+======================  ==========  ==========  ==========  ==========
+Figure                  tt          ss_cold     ss_hot      ff_cold
+======================  ==========  ==========  ==========  ==========
+Gain, 2.4 GHz           24.06 dB    22.16 dB    20.66 dB    26.12 dB
+Gain, 2.4 GHz, model    24.63 dB    22.54 dB    21.14 dB    26.62 dB
+Gain, 1.2 GHz           25.33 dB    24.02 dB    22.59 dB    27.42 dB
+Gain, 1.2 GHz, model    25.91 dB    24.95 dB    23.42 dB    27.99 dB
+Alias, 2.4 GHz                                              25.63 dB
+Alias, 2.4 GHz, model   26.95 dB    25.99 dB    26.60 dB    26.51 dB
+Alias, 1.2 GHz                                              27.02 dB
+Alias, 1.2 GHz, model   29.95 dB    29.95 dB    30.29 dB    29.76 dB
+IIP3, 2.4 GHz, model    -5.71 dBm   -5.86 dBm   -5.58 dBm   -5.65 dBm
+IIP3, 1.2 GHz, model    -11.96 dBm  -12.55 dBm  -11.91 dBm  -12.17 dBm
+======================  ==========  ==========  ==========  ==========
+
+Rows without "model" come from transistors with the core extracted. The model
+lies 0.38 to 0.93 dB above the transistors in gain (the worst in the low range
+at ss_cold), within the 1 dB of the agreement rows. Its high-range alias lies
+0.88 dB above the transistors' at ff_cold, but its low-range alias 2.75 dB
+above, which misses the project's 1 dB row and stands in ``signoff/pending``
+(``doc/notes/model-sampling-instant.rst``). ``make alias`` (commit a5f9cab)
+gave the transistor alias at every corner: 25.65 to 27.24 dB in the high range
+and 27.02 to 29.75 dB in the low range. The model's 1 dB compression lies at
+-19.1 to -19.4 dBm a tone in the high range and -25.6 to -26.3 dBm in the low
+range (``make model-iip3``, commit 85725c6).
+
+The analog blocks draw 9.87 mW at tt in the high range and the sequencer
+0.47 mW (the flow's report at the typical library), 10.34 mW in all against
+the 15 mW of the specification. The rotation spur is at most -83.1 dBc over
+the 10 mismatch samples. Under 20 fixed-seed mismatch samples at tt the
+sampling skew stays within 4.18 ps, the non-overlap of any two controls of one
+capacitor at least 194.8 ps and the LO overlap at least 19.7 ps. The gain step
+misses the 1 dB stretch goal, and Cp, Rp and the charge lost per LO cycle miss
+the budgets of the plan, as listed in ``signoff/pending``.
+
+The differential output offset, from 20 samples of a whole-mixer bench at tt,
+was -4.3 to +5.4 mV against a limit of 18 mV (``signoff sim
+benches/offset.toml``, on an earlier sakmix_retime; not run again on these
+sources).
 
 The real-number model
 ---------------------
@@ -161,12 +208,18 @@ Curves
 .. image:: gain_lo.png
 
 Gain against LO frequency in both ranges, from the model with the parameters
-that the model bench made at tt. @@CURVE_RUN@@
+that the model bench made at tt. They are the parameters of the model bench at tt in the same CI run of
+commit 51a6f57.
 
 .. image:: alias_offset.png
 
 Gain across the output band, and the rejection of each alias at fLO plus and
-minus multiples of fout, from the same parameters.
+minus multiples of fout, from the same parameters. The alias one output rate
+below the LO (fLO - fout + fout/32) is the weakest: ``make model-alias``
+(commit 85725c6) puts it 22.7 to 24.0 dB below the wanted tone in the high
+range and 24.4 to 24.8 dB in the low range over the corners. The
+specification's row holds the alias above the LO, and no row covers the one
+below it.
 
 .. image:: iip3.png
 
@@ -185,12 +238,36 @@ The differential output sampled at the rising edges of adc_clk, at tt, with a
 tone 1/32 of the output rate above the LO at the RF port, on transistors with
 the core extracted. The shaded record is the one the gain is fitted over.
 ``doc/plots.py`` draws it from the waveforms of the conversion bench.
-@@CONVERSION_RUN@@
+The waveforms come from the conversion bench at tt in the same CI run.
 
 Sequencer
 ---------
 
-@@SEQUENCER@@
+``flow/flow.py`` takes ``rtl/sakmix_seq.sv`` through the stock OpenROAD flow
+of the ihp-sg13g2 platform at 600 MHz, with the slow and fast libraries, a 5 %
+derate and a hold margin of 0.05 ns. Its output delays leave each output
+seq_delay_ns of the corner (0.75 ns against the slow library, 0.3 ns against
+the fast one) and hold it 0.2 ns for the retime registers. After routing each
+library is timed alone. Power comes from the typical library with the
+switching of a gate-level run of the high range. The slow library is the kit's
+125 C one, which is slower than the locked slow corners at -40 C and 85 C.
+
+==========================  ============  ============
+Figure                      Slow library  Fast library
+==========================  ============  ============
+Setup slack                 0.067 ns      0.0095 ns
+Hold slack                  0.241 ns      0.032 ns
+Clock to output, derated    0.55-0.68 ns  0.23-0.29 ns
+Routing violations          0
+Power, typical library      0.469 mW
+==========================  ============  ============
+
+The figures come from the flow bench in the same CI run. The fast library
+closes with 9.5 ps to spare; port buffers would take it 4.6 ps negative, so
+every output is driven by its own register. The sequencer's bench in Icarus
+drives the model from the sequencer on a divide-by-4 of the LO, checks the
+rotation order and N (8 and 4) through the capacitors that the model reads, and
+fails on any unknown output after reset; it gave no failures.
 
 Layout of the sampler core
 --------------------------
@@ -203,7 +280,10 @@ about the centre row, which carries X' between the two LO switches, the
 stack-return divider and its decoupling. Each path holds its eight Cr halves
 in a 2 by 4 common-centroid pattern, with Ch at the ends of the lower row and
 the vcm decoupling at the ends of the upper row, so that every half has a MIM
-neighbour at the same spacing. @@LAYOUT@@ ``doc/layout_png.py`` draws the
+neighbour at the same spacing. The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its
+schematic in LVS, and its X' carries at most 48.0 fF with the LO switches off
+(``signoff run`` of ``signoff/sakmix_core.toml`` in the same CI run, SIGNOFF
+PASS, core_xp worst at ss_hot). ``doc/layout_png.py`` draws the
 picture from the built GDS. Magic writes every finger as a device of its own;
 ``layout/fingers.py`` merges the fingers of each device into one instance with
 a multiplier for the benches of ``signoff/sakmix.toml``, which keeps the

@@ -37,6 +37,10 @@ benches added, took 39 minutes. The twelve whole-mixer transients took 10 to
 started the alias bench only after the benches of the locked rows, 11 minutes
 into the run, so that its four transients end the run.
 
+CI on commit 51a6f57, with the third change as well, took 37 minutes
+(2234 s), with the tests and the core's own sign-off finished well inside
+that time.
+
 Still open
 ----------
 

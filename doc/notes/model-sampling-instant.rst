@@ -5,7 +5,9 @@ Symptom
 -------
 
 In CI on commit bac1c21 the model's alias rejection at ff_cold was 29.6 dB in
-the low range against 27.0 dB on transistors, 2.5 dB apart, while the high
+the low range against 27.0 dB on transistors, 2.5 dB apart (29.76 against
+27.02 dB in CI on commit 51a6f57, with the model of
+``doc/notes/model-switch-pole.rst``), while the high
 range agreed within 0.6 dB and the low-range gain within 0.6 dB. At ss_cold
 and ss_hot the transistors' low-range alias (29.7 dB, ``make alias``) matched
 the model's.
