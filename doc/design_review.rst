@@ -54,8 +54,11 @@ First review
      - serious
      - A full-cycle hand-off, and the corner's seq_delay_ns delays the
        co-simulated outputs.
-     - conversion at every corner (the delay is applied); the flow's slack is
-       not built yet. signoff run: conversion met at every corner with seq_delay_ns applied.
+     - conversion at every corner (the delay is applied) and the flow bench.
+       signoff run of commit 51a6f57: conversion met at every corner with
+       seq_delay_ns applied; routed clock to output 0.55 to 0.68 ns against
+       0.75 ns (slow library) and 0.23 to 0.29 ns against 0.3 ns (fast), setup
+       slack 9.5 ps and hold slack 32 ps worst, met.
    * - 6
      - With the PMOS self-biased, X sits at its floor at ss_cold, and a
        follower reading a bus at vcm leaves its current source 0.05 V.
@@ -69,19 +72,24 @@ First review
      - serious
      - conversion is one command bench that runs everything it needs and
        exits non-zero when a step fails.
-     - tests/test_gainfit.py (a missing waveform fails). The model part is not
-       built yet.
+     - tests/test_gainfit.py (a missing waveform fails). The conversion bench
+       makes the model's parameters at its own corner. signoff run of commit
+       51a6f57: agreement 0.57 dB (high range) and 0.93 dB (low range) worst,
+       met.
    * - 8
      - Gm and Cp taken from the transconductor alone miss about 1 dB.
      - serious
      - Cp is taken at X' with the core attached.
-     - row cp_total. The model extraction is not built yet.
+     - row cp_total, and the model's Cp from the decay of a held difference
+       with the core attached (benches/params.py). signoff run of commit
+       51a6f57: agreement met as in case 7.
    * - 9
      - The closed-form check with the conversion stimulus misses by 10 dB,
        because the IIR corner sits at 0.0076 fLO.
      - serious
      - model_check gets its own stimulus.
-     - not built yet (model).
+     - model_check. signoff run of commit 51a6f57: 0.054 dB worst over a
+       decade of LO, met.
    * - 10
      - A 50 % LO duty leaves both switches off near each crossing, and X
        jumps by up to 0.3 V.
@@ -122,7 +130,9 @@ Second review
      - The model's transconductor current will be a fit of i(vin, vx) from
        transistor sweeps at each corner, with vx including the switch and Cc
        drops.
-     - not built yet (model); the rule stands in signoff/pending.
+     - the model and conversion benches fit i(vin, vx) at each corner. signoff
+       run of commit 51a6f57: IIP3 -5.86 dBm (high range) and -12.55 dBm (low
+       range) worst, met.
    * - 14
      - With the stack returned to vss, a -0.1 V sample puts the read bus at
        -0.2 V, and the off INT and RST switches of that capacitor conduct on
