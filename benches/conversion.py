@@ -4,21 +4,17 @@ transients, against the real-number model with parameters from this corner's blo
 import concurrent.futures
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gainfit  # noqa: E402
 import model_figures  # noqa: E402
+from params import RANGES, first_failure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RANGES = {"high": (2.4e9, 8, 1), "low": (1.2e9, 4, 0)}
 # the alias tone sits one output rate above the wanted one and folds onto the same output frequency
 RUNS = {"high": ("high", 0), "low": ("low", 0), "alias_high": ("high", 1), "alias_low": ("low", 1)}
-# ngspice reports these and carries on, so the run would look complete
-FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|cannot open|failed to load|"
-                      r"unable to find definition|could not find|no such (vector|file)", re.I)
 SETTLE, RECORD = 16, 32
 RELEASE_NS = 10.0
 PORT_EMF = 10e-3
@@ -82,11 +78,6 @@ wrdata {run}.dat v(rf_in) v(out_p) v(out_n) v(adc_clk)
 .endc
 .end
 """
-
-
-def first_failure(log):
-    """The first line of an ngspice log that makes the run worthless, or ""."""
-    return next((line.strip() for line in log.splitlines() if FAILURES.search(line)), "")
 
 
 def simulate(name, folder, header, netlist, vdd):

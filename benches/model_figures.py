@@ -1,6 +1,5 @@
 """Figures of the real-number model, with parameters from block simulations at the bench's own corner."""
 
-import os
 import pathlib
 import sys
 
@@ -14,13 +13,6 @@ import sweep  # noqa: E402
 
 RANGES = ("high", "low")
 ERRORS = (model.ModelError, measure.MeasureError, params.ParamsError, KeyError, TypeError, ValueError)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise params.ParamsError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def corner_parameters(folder, ranges=RANGES):
@@ -49,7 +41,7 @@ def main(arguments):
               file=sys.stderr)
         return 2
     try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        folder = pathlib.Path(params.environment("SIGNOFF_DIR"))
         parameters = corner_parameters(folder)
         runner = model.Model(folder / "model")
         RUNS[arguments[0]](runner, parameters, RANGES)

@@ -78,9 +78,7 @@ def limit_text(row):
 def worst(row, measured):
     """The worst value and where it was measured, the lower one where the row has a minimum."""
     pairs = [(value, where) for where, numbers in measured.items() for value in numbers]
-    low = min(pairs)
-    high = max(pairs)
-    return low if "min" in row else high
+    return min(pairs) if "min" in row else max(pairs)
 
 
 def line(row, measured):
@@ -90,7 +88,7 @@ def line(row, measured):
     if not measured:
         return [about, limit_text(row), "", "", "", "", unit, source]
     every = [value for numbers in measured.values() for value in numbers]
-    value, where = worst(row, measured)
+    _, where = worst(row, measured)
     if row.get("samples"):
         typical = ""
         where = f"{where} ({row['samples']} samples)"

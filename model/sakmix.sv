@@ -213,7 +213,7 @@ module sakmix_model (
   // then the next one joins Ch reset to zero
   task automatic rotate();
     int next;
-    real stacked, joined;
+    real stacked;
     next = phase_index(phase);
     if (next < 0 && phase !== 4'b0000 && ^phase !== 1'bx) phase_errors++;
 
@@ -235,8 +235,7 @@ module sakmix_model (
     for (int path = 0; path < 2; path++) begin
       node[path] = ch[path];
       if (active >= 0) begin
-        joined = ch[path];
-        vy[path] = joined * vy[path] / (joined + cr[path][active]);
+        vy[path] = ch[path] * vy[path] / (ch[path] + cr[path][active]);
         node[path] += cr[path][active];
       end
     end
