@@ -139,8 +139,8 @@ lies 0.38 to 0.93 dB above the transistors in gain (the worst in the low range
 at ss_cold), within the 1 dB of the agreement rows. Its high-range alias lies
 0.88 dB above the transistors' at ff_cold, but its low-range alias 2.75 dB
 above, which misses the project's 1 dB row and stands in ``signoff/pending``
-(``doc/notes/model-sampling-instant.rst``). ``make alias`` (commit a5f9cab)
-gave the transistor alias at every corner: 25.65 to 27.24 dB in the high range
+(``doc/notes/model-sampling-instant.rst``). ``make alias`` (commit a5f9cab,
+transistors with the core extracted) gave the alias at every corner: 25.65 to 27.24 dB in the high range
 and 27.02 to 29.75 dB in the low range. The model's 1 dB compression lies at
 -19.1 to -19.4 dBm a tone in the high range and -25.6 to -26.3 dBm in the low
 range (``make model-iip3``, commit 85725c6).
@@ -156,8 +156,8 @@ the budgets of the plan, as listed in ``signoff/pending``.
 
 The differential output offset, from 20 samples of a whole-mixer bench at tt,
 was -4.3 to +5.4 mV against a limit of 18 mV (``signoff sim
-benches/offset.toml``, on an earlier sakmix_retime; not run again on these
-sources).
+benches/offset.toml``, transistors on the schematic as its design note records, on an
+earlier sakmix_retime; not run again on these sources).
 
 The real-number model
 ---------------------
