@@ -13,8 +13,9 @@ import model_figures  # noqa: E402
 from params import RANGES, first_failure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# the alias tone sits one output rate above the wanted one and folds onto the same output frequency
-RUNS = {"high": ("high", 0), "low": ("low", 0), "alias_high": ("high", 1), "alias_low": ("low", 1)}
+# the alias tones sit one output rate above and below the wanted one and fold onto the same output frequency
+RUNS = {"high": ("high", 0), "low": ("low", 0), "alias_high": ("high", 1), "alias_low": ("low", 1),
+        "below_high": ("high", -1), "below_low": ("low", -1)}
 SETTLE, RECORD = 16, 32
 RELEASE_NS = 10.0
 PORT_EMF = 10e-3
@@ -30,7 +31,7 @@ def environment(name):
 
 
 def rf_frequency(run):
-    """RF tone of a run: the LO plus the offset of 1/RECORD of the output rate, plus the output rate for an alias run."""
+    """RF tone of a run: the LO plus the offset of 1/RECORD of the output rate, plus or minus the output rate for an alias run."""
     name, folds = RUNS[run]
     lo_hz, ratio, _ = RANGES[name]
     return lo_hz + (folds + 1 / RECORD) * lo_hz / ratio
@@ -124,17 +125,20 @@ def main(arguments):
             print(f"gain_{run}_db = {gains[run]:.4f}")
             print(f"out_{run}_mv = {abs(phasor) * 1e3:.4f}")
         if arguments:
-            rejections = model_figures.model_aliases(folder, parameters)
-            for name in RANGES:
-                transistors = gainfit.rejection_db(gains[name], gains["alias_" + name])
-                print(f"alias_{name}_db = {transistors:.4f}")
-                print(f"model_alias_{name}_db = {rejections[name]:.4f}")
-                print(f"alias_error_{name}_db = {abs(rejections[name] - transistors):.4f}")
+            for side, run, folds in (("alias", "alias", 1), ("alias_below", "below", -1)):
+                rejections = model_figures.model_aliases(folder, parameters, folds=folds)
+                for name in RANGES:
+                    transistors = gainfit.rejection_db(gains[name], gains[f"{run}_{name}"])
+                    print(f"{side}_{name}_db = {transistors:.4f}")
+                    print(f"model_{side}_{name}_db = {rejections[name]:.4f}")
+                    print(f"{side}_error_{name}_db = {abs(rejections[name] - transistors):.4f}")
             return 0
         print(f"gain_step_db = {gainfit.step_db(gains['high'], gains['low']):.4f}")
         for name in RANGES:
-            for hold in gainfit.hold_times(released(files[name]), vdd, SETTLE, RECORD, HOLD_SHARE):
+            waves = released(files[name])
+            for hold in gainfit.hold_times(waves, vdd, SETTLE, RECORD, HOLD_SHARE):
                 print(f"hold_ps = {hold * 1e12:.2f}")
+            print(f"follower_vds_v = {gainfit.source_headroom(waves, vdd, SETTLE, RECORD):.4f}")
         for name, gain in model_figures.model_gains(folder, parameters).items():
             print(f"model_gain_{name}_db = {gain:.4f}")
             print(f"agree_{name}_db = {abs(gain - gains[name]):.4f}")

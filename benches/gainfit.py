@@ -147,6 +147,19 @@ def hold_times(waves, vdd, settle=16, record=32, share=1e-3):
     return numpy.array(holds)
 
 
+def source_headroom(waves, vdd, settle=16, record=32):
+    """Drain-source voltage left to the followers' current sources at the highest output sampled in the record.
+
+    The sources hang from vdd, so the highest of out_p and out_n at the adc_clk instants leaves the least.
+    """
+    instants = rising_edges(waves["time"], waves["v(adc_clk)"], vdd / 2)
+    if len(instants) < settle + record:
+        raise FitError(f"only {len(instants)} adc_clk edges, fewer than {settle} of settling and {record} to read")
+    used = instants[settle:settle + record]
+    highest = max(float(numpy.max(numpy.interp(used, waves["time"], waves[name]))) for name in ("v(out_p)", "v(out_n)"))
+    return vdd - highest
+
+
 def step_db(first, second):
     """Gain step between the ranges, whichever is larger."""
     return abs(first - second)

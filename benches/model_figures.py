@@ -26,9 +26,9 @@ def model_gains(folder, parameters, ranges=RANGES):
     return {name: sweep.tone_gain(runner, parameters, name, 0, 1, f"{name}_wanted")[0] for name in ranges}
 
 
-def model_aliases(folder, parameters, ranges=RANGES):
+def model_aliases(folder, parameters, ranges=RANGES, folds=1):
     runner = model.Model(folder / "model")
-    return {name: sweep.alias_rejection(runner, parameters, name)[1] for name in ranges}
+    return {name: sweep.alias_rejection(runner, parameters, name, folds)[1] for name in ranges}
 
 
 # model: gain, alias and IIP3 of both ranges; spur: the rotation spur; iip3 and alias: the full sweeps

@@ -50,6 +50,13 @@ RON_STEP = 0.02
 RON_SPAN = (-0.1, 0.4)
 RON_PROBE = (VCM - 0.005, VCM + 0.005)
 
+# stacked read of each capacitor: samples of both signs on Y, then the bus lifted
+READ_SAMPLE = 0.02
+READ_LIFT = 0.05
+READ_EDGE_NS = 0.03
+# bpv falls, then int, then rd rises and holds for one 300 MS/s slot
+READ_TIMES_NS = (0.3, 0.5, 0.7, 4.03)
+
 
 class ParamsError(Exception):
     pass
@@ -306,22 +313,22 @@ def on_resistance(gates, drop_low, drop_high, current_low, current_high, level):
 
 def closed_form_gain(parameters, name, if_cycles=32):
     """Conversion gain in dB from equation (10) of Ru, Klumperink and Nauta, "Discrete-Time Receivers for
-    Software-Defined Radio", times 2 for the stacked read, the read bus and the follower: at zero IF,
-    and with the IIR droop of Ch and Cr and the read bus at fout/if_cycles.
+    Software-Defined Radio", times the stacked read with its bus and the follower: at zero IF, and with the
+    IIR droop of Ch and Cr and the bus's memory of the last read at fout/if_cycles.
     """
     band = parameters["ranges"][name]
     lo_hz, ratio = band["lo_hz"], band["n"]
     gm = abs(linear_gm(band["gm"]))
     ch = float(numpy.mean(parameters["ch_f"]))
     cr = float(numpy.mean(parameters["cr_f"]))
-    bus = float(numpy.mean(parameters["read_bus_f"]))
+    read = float(numpy.mean(parameters["read_gain"]))
+    memory = float(numpy.mean(parameters["read_memory"]))
     load = lo_hz / ratio * cr + 2 * lo_hz * band["cp_f"] + 1 / (2 * band["rp_ohm"])
-    gain = 2 / math.pi * gm / load * 2 * parameters["sf_gain"]
-    angle = 2 * math.pi / if_cycles
+    gain = 2 / math.pi * gm / load * read / (1 - memory) * parameters["sf_gain"]
+    turn = complex(math.cos(2 * math.pi / if_cycles), -math.sin(2 * math.pi / if_cycles))
     history = ch / (ch + cr)
-    share = (cr / 4) / (cr / 4 + bus)
-    droop = abs((1 - history) / (1 - history * complex(math.cos(angle), -math.sin(angle))))
-    bus_droop = abs(share / (1 - (1 - share) * complex(math.cos(angle), -math.sin(angle))))
+    droop = abs((1 - history) / (1 - history * turn))
+    bus_droop = abs((1 - memory) / (1 - memory * turn))
     return 20 * math.log10(gain), 20 * math.log10(gain * droop * bus_droop)
 
 
@@ -608,6 +615,78 @@ alter vrst0 dc = {vdd:.6g}
 """
 
 
+def read_deck(header, netlist, vdd, capacitor):
+    """Stacked read of one capacitor of each path three times onto the bus at its rest level: a sample of
+    +READ_SAMPLE on the + path and -READ_SAMPLE on the - path, the same with the signs swapped, and
+    no sample onto the bus lifted by READ_LIFT.
+    """
+    bpv_ns, int_ns, rd_ns, stop_ns = READ_TIMES_NS
+    edge = READ_EDGE_NS
+
+    def falling(at_ns):
+        return f"pwl(0 {{vdd}} {at_ns:.6g}n {{vdd}} {at_ns + edge:.6g}n 0)"
+
+    controls = []
+    for k in range(4):
+        if k == capacitor:
+            controls += [f"vint{k} int{k} 0 {falling(int_ns)}", f"vbpv{k} bpv{k} 0 {falling(bpv_ns)}",
+                         f"vrd{k} rd{k} 0 pwl(0 0 {rd_ns:.6g}n 0 {rd_ns + edge:.6g}n {{vdd}})", f"vrst{k} rst{k} 0 0"]
+        else:
+            controls += [f"vint{k} int{k} 0 0", f"vbpv{k} bpv{k} 0 {{vdd}}", f"vrd{k} rd{k} 0 0", f"vrst{k} rst{k} 0 {{vdd}}"]
+    states = [("plus", READ_SAMPLE, -READ_SAMPLE, 0), ("minus", -READ_SAMPLE, READ_SAMPLE, 0), ("lift", 0, 0, READ_LIFT)]
+    runs = []
+    for name, sample_p, sample_n, lift in states:
+        runs.append(f"""* {name}
+alterparam sample_p = {sample_p:.6g}
+alterparam sample_n = {sample_n:.6g}
+let const.level = const.rest + {lift:.6g}
+alterparam bus = $&level
+reset
+tran 5p {stop_ns}n
+wrdata read{capacitor}_{name}.dat v(xcore.yp) v(xcore.yn) v(read_p) v(read_n)""")
+    newline = "\n"
+    return f"""* sakmix parameters, stacked read of capacitor {capacitor}
+.include "{header}"
+.include "{netlist}"
+
+.param sample_p=0 sample_n=0 bus=0.15
+vsup vdd 0 {{vdd}}
+vcm vcm 0 {VCM}
+ibias vdd ibias 50u
+vrf rf_src 0 0
+rrf rf_src rf_in 50
+vrange range_hi 0 {{vdd}}
+vlop lop 0 0
+vlon lon 0 0
+vxp xp 0 {VCM}
+{newline.join(controls)}
+xgm rf_in xgm_out ibias vbn vdd 0 sakmix_gm
+cgm_out xgm_out 0 1p
+xcore xp lop lon int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rd0 rd1 rd2 rd3 rst0 rst1 rst2 rst3 vcm read_p read_n range_hi vdd 0 sakmix_core
+xsf read_p read_n out_p out_n vbn vdd 0 sakmix_sf
+cadcp out_p 0 {ADC_F:g}
+cadcn out_n 0 {ADC_F:g}
+
+* Y holds the sample with the capacitor attached, and the bus starts where the read finds it
+.ic v(xcore.yp)={{{VCM} + sample_p}} v(xcore.yn)={{{VCM} + sample_n}} v(read_p)={{bus}} v(read_n)={{bus}}
+.save v(xcore.yp) v(xcore.yn) v(read_p) v(read_n) v(xcore.vrd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+setplot const
+let rest = 0
+let level = 0
+op
+let const.rest = v(xcore.vrd)
+
+{newline.join(runs)}
+.endc
+.end
+"""
+
+
 # running ngspice
 
 def first_failure(log):
@@ -680,6 +759,40 @@ def core(folder):
     return {"ch_f": ch, "cr_f": cr, "read_bus_f": bus, "sf_gains": gains, "ron_sweeps": sweeps}
 
 
+def read_transfer(folder, capacitor):
+    """Gain from the sample held on Y to the bus, and the share of the bus's last level that the read keeps,
+    for each path, from the three runs of read_deck: bus = rest + gain sample + memory (start - rest).
+    The two opposite samples take the slope through the rest level, so a bend of the read cancels.
+    """
+    bpv_ns, _, rd_ns, stop_ns = READ_TIMES_NS
+    names = ["v(xcore.yp)", "v(xcore.yn)", "v(read_p)", "v(read_n)"]
+    runs = {}
+    for state in ("plus", "minus", "lift"):
+        waves = read_waves(pathlib.Path(folder) / f"read{capacitor}_{state}.dat", names)
+        if waves["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
+            raise ParamsError(f"read{capacitor}_{state}: the run ends at {waves['time'][-1] * 1e9:.3g} ns, before the read does")
+
+        def at(name, ns):
+            return float(numpy.interp(ns * 1e-9, waves["time"], waves[name]))
+
+        runs[state] = {path: {"y": at(f"v(xcore.y{path})", bpv_ns), "start": at(f"v(read_{path})", rd_ns),
+                              "end": at(f"v(read_{path})", stop_ns)} for path in "pn"}
+    gains, memories = [], []
+    for path in "pn":
+        plus, minus, lift = (runs[state][path] for state in ("plus", "minus", "lift"))
+        held = plus["y"] - minus["y"]
+        lifted = lift["start"] - (plus["start"] + minus["start"]) / 2
+        if abs(held) < 1e-4 or abs(lifted) < 1e-4:
+            raise ParamsError(f"read{capacitor}: path {path} saw no sample on Y or no lift on its bus "
+                              f"({held * 1e3:.3g} and {lifted * 1e3:.3g} mV)")
+        gain = (plus["end"] - minus["end"]) / held
+        if gain <= 0:
+            raise ParamsError(f"read{capacitor}: path {path} reads its sample with the sign turned ({gain:.4g})")
+        gains.append(gain)
+        memories.append((lift["end"] - (plus["end"] + minus["end"]) / 2) / lifted)
+    return gains, memories
+
+
 def ron_at(sweeps, level):
     """Resistance of each LO switch at gate level, from its gate swept at two probe levels of x'."""
     values = []
@@ -711,11 +824,14 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
         decks[f"gm_{name}_check"], windows[f"{name}_check"] = gm_deck(f"gm_{name}_check", header, netlist, lo_hz,
                                                                          check_ports, CHECK_SWING, 1)
     decks["core"] = core_deck(header, netlist, vdd)
+    for capacitor in range(4):
+        decks[f"read{capacitor}"] = read_deck(header, netlist, vdd, capacitor)
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         futures = {name: pool.submit(simulate, folder, name, text) for name, text in decks.items()}
         cpu = {name: future.result() for name, future in futures.items()}
 
     blocks = core(folder)
+    transfers = [read_transfer(folder, capacitor) for capacitor in range(4)]
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd,
                   "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")), "ranges": {}}
     extra = {"cpu_s": cpu}
@@ -734,6 +850,8 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
     gate = extra[level_range]["leak"]["gate_v"]
     rons = ron_at(blocks["ron_sweeps"], gate)
     parameters.update({"ch_f": blocks["ch_f"], "cr_f": blocks["cr_f"], "read_bus_f": blocks["read_bus_f"],
+                       "read_gain": [[transfers[k][0][path] for k in range(4)] for path in range(2)],
+                       "read_memory": [[transfers[k][1][path] for k in range(4)] for path in range(2)],
                        "ron_ohm": float(numpy.mean(rons)), "sf_gain": float(numpy.mean(blocks["sf_gains"]))})
     extra.update({"ron_ohm": rons, "sf_gains": blocks["sf_gains"], "gate_v": gate})
     if report is not None:
@@ -763,6 +881,8 @@ def figures(parameters, extra):
         lines.append((f"ch_{sign}_f", parameters["ch_f"][path]))
         lines += [(f"cr_{sign}{k}_f", value) for k, value in enumerate(parameters["cr_f"][path])]
         lines.append((f"read_bus_{sign}_f", parameters["read_bus_f"][path]))
+        lines += [(f"read_gain_{sign}{k}", value) for k, value in enumerate(parameters["read_gain"][path])]
+        lines += [(f"read_memory_{sign}{k}", value) for k, value in enumerate(parameters["read_memory"][path])]
     lines += [("ron_ohm", value) for value in extra["ron_ohm"]]
     lines += [("gate_v", extra["gate_v"])]
     lines += [("sf_gain", value) for value in extra["sf_gains"]]

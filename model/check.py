@@ -19,7 +19,7 @@ SETTLE = 200
 # the tone sits RECORD_CYCLES^-1 of the output rate from the LO, so one record holds one IF period
 RECORD = 1024
 PORT = 1e-3
-# the stacked read doubles the sampled voltage, and with no read bus capacitance nothing else scales it
+# an ideal read of two stacked halves doubles the sampled voltage, and with no bus capacitance keeps nothing of the last read
 READ_GAIN = 2.0
 
 
@@ -28,7 +28,8 @@ def ideal_params(lo_hz, ratio, rp_ohm=RP, cp_f=CP):
           "vin_span": [-1.0, 1.0], "vx_span": [-1.0, 1.0]}
     block = {"lo_hz": lo_hz, "n": ratio, "gm": gm, "rp_ohm": rp_ohm, "cp_f": cp_f, "port_ratio": 1.0}
     return {"corner": "ideal", "ranges": {"check": block}, "ch_f": [CH, CH], "cr_f": [[CR] * 4, [CR] * 4],
-            "read_bus_f": [0.0, 0.0], "ron_ohm": 0.0, "sf_gain": 1.0}
+            "read_gain": [[READ_GAIN] * 4, [READ_GAIN] * 4], "read_memory": [[0.0] * 4, [0.0] * 4],
+            "ron_ohm": 0.0, "sf_gain": 1.0}
 
 
 def closed_form_db(lo_hz, ratio, rp_ohm=RP, cp_f=CP):

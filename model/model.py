@@ -113,12 +113,21 @@ def model_lines(params, range_name):
     if not isinstance(cr_rows, list) or len(cr_rows) != 2:
         raise ModelError("cr_f must hold two rows of four capacitors")
     cr = _numbers(cr_rows[0], 4, "cr_f[0]") + _numbers(cr_rows[1], 4, "cr_f[1]")
-    read_bus = _numbers(_get(params, "read_bus_f", ""), 2, "read_bus_f")
-    if min(ch) <= 0 or min(cr) <= 0 or min(read_bus) < 0:
-        raise ModelError("ch_f and cr_f must be positive and read_bus_f not negative")
+    if min(ch) <= 0 or min(cr) <= 0:
+        raise ModelError("ch_f and cr_f must be positive")
     lines.append("ch {:.17g} {:.17g}".format(*ch))
     lines.append("cr " + " ".join(f"{value:.17g}" for value in cr))
-    lines.append("read_bus {:.17g} {:.17g}".format(*read_bus))
+    # each capacitor's read: bus = read_gain * sample + read_memory * the bus's last level
+    for key in ("read_gain", "read_memory"):
+        rows = _get(params, key, "")
+        if not isinstance(rows, list) or len(rows) != 2:
+            raise ModelError(f"{key} must hold two rows of four capacitors")
+        values = _numbers(rows[0], 4, f"{key}[0]") + _numbers(rows[1], 4, f"{key}[1]")
+        if key == "read_gain" and min(values) <= 0:
+            raise ModelError("read_gain must be positive")
+        if key == "read_memory" and not all(0 <= value < 1 for value in values):
+            raise ModelError("read_memory must lie in [0, 1)")
+        lines.append(f"{key} " + " ".join(f"{value:.17g}" for value in values))
     lines.append(f"sf_gain {_number(_get(params, 'sf_gain', ''), 'sf_gain'):.17g}")
     return lines
 

@@ -29,7 +29,8 @@ module sakmix_model (
   real ron = 100.0;
   real ch [0:1] = '{11.2e-12, 11.2e-12};
   real cr [0:1][0:3];
-  real read_bus [0:1] = '{60.0e-15, 60.0e-15};
+  real read_gain [0:1][0:3];
+  real read_memory [0:1][0:3];
   real sf_gain = 0.85;
 
   // state, voltages as deviations from the quiescent point
@@ -60,6 +61,10 @@ module sakmix_model (
     for (int k = 0; k < 4; k++) begin
       cr[0][k] = 8.0e-12;
       cr[1][k] = 8.0e-12;
+      read_gain[0][k] = 2.0;
+      read_gain[1][k] = 2.0;
+      read_memory[0][k] = 0.0;
+      read_memory[1][k] = 0.0;
     end
     out_p = 0.0;
     out_n = 0.0;
@@ -110,8 +115,23 @@ module sakmix_model (
           end
           seen |= 1 << 9;
         end
-        "read_bus": begin got = $fscanf(fd, "%g %g", first, second) - 1; read_bus[0] = first; read_bus[1] = second; seen |= 1 << 10; end
+        "read_gain": begin
+          got = 1;
+          for (j = 0; j < 8; j++) begin
+            if ($fscanf(fd, "%g", first) != 1) got = 0;
+            read_gain[j / 4][j % 4] = first;
+          end
+          seen |= 1 << 10;
+        end
         "sf_gain": begin got = $fscanf(fd, "%g", sf_gain); seen |= 1 << 11; end
+        "read_memory": begin
+          got = 1;
+          for (j = 0; j < 8; j++) begin
+            if ($fscanf(fd, "%g", first) != 1) got = 0;
+            read_memory[j / 4][j % 4] = first;
+          end
+          seen |= 1 << 12;
+        end
         default: $fatal(1, "sakmix_model: unknown key %0s in %0s", key, path);
       endcase
       if (got != 1) $fatal(1, "sakmix_model: short or unreadable line for %0s in %0s", key, path);
@@ -119,7 +139,7 @@ module sakmix_model (
     $fclose(fd);
     node[0] = ch[0];
     node[1] = ch[1];
-    if (seen != 12'hfff) $fatal(1, "sakmix_model: %0s lacks a key (seen mask %h)", path, seen);
+    if (seen != 13'h1fff) $fatal(1, "sakmix_model: %0s lacks a key (seen mask %h)", path, seen);
     if (in_scale == 0.0 || x_scale == 0.0) $fatal(1, "sakmix_model: zero fit scale in %0s", path);
   endtask
 
@@ -209,19 +229,16 @@ module sakmix_model (
     endcase
   endfunction
 
-  // rotation: the integrating Cr leaves with its charge and is read stacked,
-  // then the next one joins Ch reset to zero
+  // rotation: the integrating Cr leaves with its charge and is read stacked onto
+  // a bus that keeps part of the last read, then the next one joins Ch reset to zero
   task automatic rotate();
     int next;
-    real stacked;
     next = phase_index(phase);
     if (next < 0 && phase !== 4'b0000 && ^phase !== 1'bx) phase_errors++;
 
     if (active >= 0) begin
-      for (int path = 0; path < 2; path++) begin
-        stacked = cr[path][active] / 4.0;
-        vbus[path] = (stacked * 2.0 * vy[path] + read_bus[path] * vbus[path]) / (stacked + read_bus[path]);
-      end
+      for (int path = 0; path < 2; path++)
+        vbus[path] = read_gain[path][active] * vy[path] + read_memory[path][active] * vbus[path];
       out_p = sf_gain * vbus[0];
       out_n = sf_gain * vbus[1];
       read_index = active[1:0];

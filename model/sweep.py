@@ -49,9 +49,10 @@ def tone_gain(runner, params, range_name, folds, offset_cycles, name):
     return gain_db, record
 
 
-def alias_rejection(runner, params, range_name):
+def alias_rejection(runner, params, range_name, folds=1):
+    """Gain of the wanted tone, and how far below it the tone folds output rates from it lies (-1 for the one below the LO)."""
     wanted, _ = tone_gain(runner, params, range_name, 0, 1, f"{range_name}_wanted")
-    alias, _ = tone_gain(runner, params, range_name, 1, 1, f"{range_name}_alias")
+    alias, _ = tone_gain(runner, params, range_name, folds, 1, f"{range_name}_alias{folds:+d}")
     return wanted, measure.rejection_db(wanted, alias)
 
 
@@ -102,6 +103,7 @@ def figures(runner, params, ranges):
         gain_db, rejection = alias_rejection(runner, params, range_name)
         print(f"gain_{range_name}_db = {gain_db:.4f}")
         print(f"alias_{range_name}_db = {rejection:.4f}")
+        print(f"alias_below_{range_name}_db = {alias_rejection(runner, params, range_name, -1)[1]:.4f}")
         iip3, tone_dbm = iip3_figure(runner, params, range_name)
         print(f"iip3_{range_name}_dbm = {iip3:.4f}")
         print(f"iip3_{range_name}_from_dbm = {tone_dbm:.1f}")

@@ -232,3 +232,41 @@ def test_ngspice_failures_are_found():
     assert conversion.first_failure("Error: no such vector v(out_p)\n")
     assert conversion.first_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     assert conversion.first_failure("Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 9\n") == ""
+
+
+def test_alias_below_runs_sit_one_output_rate_below_the_wanted_tone():
+    import conversion
+    for name, (lo_hz, ratio, _) in conversion.RANGES.items():
+        below = conversion.rf_frequency("below_" + name)
+        assert below == pytest.approx(lo_hz - lo_hz / ratio + lo_hz / (32 * ratio))
+        assert below < lo_hz
+
+
+def test_source_headroom_of_a_known_output():
+    # with no phase one sample of the record sits on the tone's peak, 0.6 V plus half the differential amplitude
+    assert gainfit.source_headroom(tone_waves(output=40e-3, phase=0.0), VDD) == pytest.approx(0.58, abs=1e-6)
+    assert gainfit.source_headroom(tone_waves(output=80e-3, phase=0.0), VDD) == pytest.approx(0.56, abs=1e-6)
+
+
+def test_source_headroom_takes_the_higher_output_in_both_orders():
+    waves = tone_waves(output=0.0)
+    for high, low in (("v(out_p)", "v(out_n)"), ("v(out_n)", "v(out_p)")):
+        lifted = dict(waves)
+        lifted[high] = waves[high] + 0.05
+        lifted[low] = waves[low] - 0.03
+        assert gainfit.source_headroom(lifted, VDD) == pytest.approx(1.2 - 0.65, abs=1e-6)
+
+
+def test_source_headroom_reads_the_sampling_instants_not_the_peak_between():
+    waves = tone_waves(output=0.0)
+    # a 0.3 V spike half a slot after each adc_clk edge is never sampled
+    spike = numpy.where((waves["time"] % SLOT > 0.55 * SLOT) & (waves["time"] % SLOT < 0.6 * SLOT), 0.3, 0.0)
+    waves["v(out_p)"] = waves["v(out_p)"] + spike
+    assert gainfit.source_headroom(waves, VDD) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_source_headroom_without_enough_edges_fails():
+    waves = tone_waves()
+    keep = waves["time"] < 30 * SLOT
+    with pytest.raises(gainfit.FitError, match="adc_clk edges"):
+        gainfit.source_headroom({key: value[keep] for key, value in waves.items()}, VDD)

@@ -70,7 +70,8 @@ def test_closed_form_is_equation_10():
 
 def test_stacked_read_and_follower_scale_the_gain(runner, case):
     params = linear(case, "low")
-    params["read_bus_f"] = [0.0, 0.0]
+    params["read_gain"] = [[2.0] * 4, [2.0] * 4]
+    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
     params["sf_gain"] = 1.0
     bare, _ = near_dc_gain(runner, params, "low")
     params["sf_gain"] = 0.5
@@ -89,13 +90,15 @@ def test_stacked_read_and_follower_scale_the_gain(runner, case):
 def test_read_bus_keeps_its_charge_between_reads(runner, case):
     params = linear(case, "low")
     params["sf_gain"] = 1.0
-    params["read_bus_f"] = [0.0, 0.0]
+    params["read_gain"] = [[2.0] * 4, [2.0] * 4]
+    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
     block = params["ranges"]["low"]
     rate = block["lo_hz"] / block["n"]
     tone = [(1e-3, block["lo_hz"] + rate / 32, 0.0)]
     plain, _ = measure.gain(runner.run(params, "low", tone, 64 + 32).difference, 1e-3, 64, 32, 1)
     # a bus of three times the stacked Cr/4 keeps 3/4 of the last read, a one-pole filter on the samples
-    params["read_bus_f"] = [6e-12, 6e-12]
+    params["read_gain"] = [[0.5] * 4, [0.5] * 4]
+    params["read_memory"] = [[0.75] * 4, [0.75] * 4]
     held, _ = measure.gain(runner.run(params, "low", tone, 64 + 32).difference, 1e-3, 64, 32, 1)
     expected = 20 * math.log10(abs(0.25 / (1 - 0.75 * numpy.exp(-2j * math.pi / 32))))
     assert held - plain == pytest.approx(expected, abs=0.01)
@@ -196,11 +199,34 @@ def test_missing_parameter_fails(runner, case):
         runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
 
 
-@pytest.mark.parametrize("key, value", [("ch_f", [1e-12]), ("sf_gain", "0.85"), ("ron_ohm", float("nan")), ("cr_f", [[8e-12] * 4])])
+@pytest.mark.parametrize("key, value", [("ch_f", [1e-12]), ("sf_gain", "0.85"), ("ron_ohm", float("nan")), ("cr_f", [[8e-12] * 4]),
+                                        ("read_gain", [[2.0] * 3, [2.0] * 4]), ("read_memory", [[1.2] * 4, [0.0] * 4])])
 def test_garbled_parameter_fails(runner, case, key, value):
     case[key] = value
     with pytest.raises(model.ModelError):
         runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_missing_read_gain_fails(runner, case):
+    del case["read_gain"]
+    with pytest.raises(model.ModelError, match="read_gain"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_each_capacitor_reads_with_its_own_gain(runner, case):
+    params = linear(case, "low")
+    params["sf_gain"] = 1.0
+    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
+    block = params["ranges"]["low"]
+    tone = [(1e-3, block["lo_hz"] + block["lo_hz"] / block["n"] / 32, 0.0)]
+    params["read_gain"] = [[2.0] * 4, [2.0] * 4]
+    even = runner.run(params, "low", tone, 64 + 32)
+    # capacitor 2 of the + path reads 10 % high; only its samples move, by 10 % of that path's share
+    params["read_gain"] = [[2.0, 2.0, 2.2, 2.0], [2.0] * 4]
+    uneven = runner.run(params, "low", tone, 64 + 32)
+    moved = numpy.abs(numpy.asarray(uneven.difference) - numpy.asarray(even.difference)) > 1e-9
+    indices = numpy.asarray(uneven.index)[moved]
+    assert len(indices) > 0 and set(indices.tolist()) == {2}
 
 
 def test_model_refuses_a_configuration_that_lacks_a_key(runner, case, monkeypatch):

@@ -224,7 +224,7 @@ def test_closed_form_gain_of_known_parameters():
     band = {"lo_hz": 2.4e9, "n": 8, "rp_ohm": 1000.0, "cp_f": 300e-15,
             "gm": {"in_scale": 0.1, "x_scale": 0.1, "coefficients": [[0, 0], [-5e-3, 0]]}}
     parameters = {"ranges": {"high": band}, "ch_f": [16e-12, 16e-12], "cr_f": [[8e-12] * 4] * 2,
-                  "read_bus_f": [0.0, 0.0], "sf_gain": 0.9}
+                  "read_gain": [[2.0] * 4] * 2, "read_memory": [[0.0] * 4] * 2, "sf_gain": 0.9}
     load = 2.4e9 / 8 * 8e-12 + 2 * 2.4e9 * 300e-15 + 1 / 2000
     expected = 20 * math.log10(2 / math.pi * 0.05 / load * 2 * 0.9)
     at_lo, at_tone = params.closed_form_gain(parameters, "high")
@@ -237,11 +237,16 @@ def test_closed_form_gain_of_known_parameters():
 def test_closed_form_gain_counts_the_read_bus():
     band = {"lo_hz": 1.2e9, "n": 4, "rp_ohm": 1e12, "cp_f": 0.0,
             "gm": {"in_scale": 0.1, "x_scale": 0.1, "coefficients": [[0, 0], [-5e-3, 0]]}}
+    # a bus as large as the stacked Cr/4 halves each read and keeps half of the last one
     parameters = {"ranges": {"low": band}, "ch_f": [0.0, 0.0], "cr_f": [[8e-12] * 4] * 2,
-                  "read_bus_f": [2e-12, 2e-12], "sf_gain": 1.0}
+                  "read_gain": [[1.0] * 4] * 2, "read_memory": [[0.5] * 4] * 2, "sf_gain": 1.0}
     at_lo, at_tone = params.closed_form_gain(parameters, "low")
     share = abs(0.5 / (1 - 0.5 * numpy.exp(-2j * math.pi / 32)))
     assert at_tone - at_lo == pytest.approx(20 * math.log10(share), abs=1e-9)
+    parameters["read_gain"] = [[2.0] * 4] * 2
+    parameters["read_memory"] = [[0.0] * 4] * 2
+    doubled, _ = params.closed_form_gain(parameters, "low")
+    assert doubled - at_lo == pytest.approx(0.0, abs=1e-9)
 
 
 def test_columns_by_name(tmp_path):
@@ -336,6 +341,65 @@ def test_core_deck_reads_each_capacitor(standin_core):
 def test_core_deck_reads_buses_and_followers(standin_core):
     assert standin_core["read_bus_f"] == pytest.approx([60e-15, 70e-15], rel=1e-4)
     assert standin_core["sf_gains"] == pytest.approx([0.9, 0.9], rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def standin_reads(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("read")
+    # the lone Cr keeps under 1 % of the bus's level, which ngspice's default tolerance would blur
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.2\n.option rshunt=1e9 reltol=1e-6\n")
+    for capacitor in (0, 3):
+        params.simulate(folder, f"read{capacitor}", params.read_deck(header, STANDINS, 1.2, capacitor))
+    return folder
+
+
+def test_read_deck_recovers_each_capacitor_against_its_bus(standin_reads):
+    # a lone Cr read onto its bus keeps Cr/(Cr + Cbus) of the sample and Cbus/(Cr + Cbus) of the bus's last level
+    for capacitor, (cr_p, cr_n) in ((0, (8.0e-12, 7.6e-12)), (3, (8.3e-12, 7.9e-12))):
+        gains, memories = params.read_transfer(standin_reads, capacitor)
+        assert gains == pytest.approx([cr_p / (cr_p + 60e-15), cr_n / (cr_n + 70e-15)], rel=1e-3)
+        assert memories == pytest.approx([60e-15 / (cr_p + 60e-15), 70e-15 / (cr_n + 70e-15)], rel=0.05)
+
+
+def test_read_transfer_of_a_missing_run_fails(standin_reads, tmp_path):
+    for state in ("plus", "minus"):
+        (tmp_path / f"read0_{state}.dat").write_text((standin_reads / f"read0_{state}.dat").read_text())
+    with pytest.raises(params.ParamsError, match="read0_lift"):
+        params.read_transfer(tmp_path, 0)
+
+
+def test_read_transfer_of_a_short_run_fails(standin_reads, tmp_path):
+    for state in ("plus", "minus", "lift"):
+        lines = (standin_reads / f"read0_{state}.dat").read_text().splitlines()
+        (tmp_path / f"read0_{state}.dat").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(params.ParamsError, match="before the read"):
+        params.read_transfer(tmp_path, 0)
+
+
+def test_read_transfer_without_a_sample_fails(standin_reads, tmp_path):
+    for state in ("plus", "minus", "lift"):
+        source = "plus" if state == "minus" else state
+        (tmp_path / f"read0_{state}.dat").write_text((standin_reads / f"read0_{source}.dat").read_text())
+    with pytest.raises(params.ParamsError, match="no sample"):
+        params.read_transfer(tmp_path, 0)
+
+
+def test_read_transfer_sees_swapped_runs(standin_reads, tmp_path):
+    for state, source in (("plus", "minus"), ("minus", "plus"), ("lift", "lift")):
+        (tmp_path / f"read0_{state}.dat").write_text((standin_reads / f"read0_{source}.dat").read_text())
+    gains, _ = params.read_transfer(standin_reads, 0)
+    swapped, _ = params.read_transfer(tmp_path, 0)
+    assert swapped == pytest.approx(gains, rel=1e-9)
+    # the bus columns of the two paths exchanged: each path then reads the other's sample, of the opposite sign
+    for state in ("plus", "minus"):
+        header, *rows = (standin_reads / f"read0_{state}.dat").read_text().splitlines()
+        names = header.split()
+        order = [names.index({"v(read_p)": "v(read_n)", "v(read_n)": "v(read_p)"}.get(name, name)) for name in names]
+        lines = [header] + [" ".join(row.split()[index] for index in order) for row in rows]
+        (tmp_path / f"read0_{state}.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(params.ParamsError, match="sign turned"):
+        params.read_transfer(tmp_path, 0)
 
 
 def test_core_deck_reads_the_switch_resistance(standin_core):

@@ -41,7 +41,8 @@ model.py writes the model's configuration for one range of the parameter diction
 | rp_conductance | 1/ranges.RANGE.rp_ohm, zero when rp_ohm is null (open) |
 | cp | ranges.RANGE.cp_f |
 | ron | ron_ohm |
-| ch, cr, read_bus | ch_f, cr_f (+ path, then - path), read_bus_f |
+| ch, cr | ch_f, cr_f (+ path, then - path) |
+| read_gain, read_memory | read_gain, read_memory (+ path, then - path): each capacitor's read puts read_gain times its sample on the bus, plus read_memory times the bus's last level |
 | sf_gain | sf_gain |
 
 The testbench (sakmix_model_tb.sv) takes the LO frequency, N, the phase driver, the substep count, the number of samples, the fit's delay_s and up to eight tones from a second file. The phase driver is either the sequencer (rtl/sakmix_seq.sv) on a divide-by-4 of the LO, for N = 8 and 4, or a plain counter for any N. Each substep holds the mean of the port voltage over the substep, so the charge of the linear current is exact for any substep count, and the tones reach the model delay_s late. With the default of 8 substeps a half-cycle the third-order products of the test case (tests/cases/model_params_case.json, high range, -35 dBm a tone) lie within 0.03 dB of a run with 32 substeps.
