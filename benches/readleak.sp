@@ -6,7 +6,9 @@
 .param flo=2.4g
 .param tedge=30p
 .param gate_p=0.75 gate_n=0.75
-.param sample=-0.1
+* a stack of four reads four times the sample, so -0.05 V on Y puts the bus where a -0.1 V sample
+* on the two-half stack put it, near the lowest level a full-scale sample reaches
+.param sample=-0.05
 
 * supplies
 vsup vdd 0 {vdd}

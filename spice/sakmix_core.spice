@@ -46,25 +46,35 @@ XCVCM3 vcm vss cap_cmim w=57.7u l=57.7u
 XCVCM4 vcm vss cap_cmim w=57.7u l=57.7u
 .ends sakmix_core
 
-* one rotating capacitor of one path, two 4 pF halves
+* one rotating capacitor of one path, four 2 pF segments
 .subckt sakmix_core_slice y bus int bpv rd rst vcm vrd vss
-XCA ta ba cap_cmim w=51.5u l=51.5u
-XCB tb bb cap_cmim w=51.5u l=51.5u
+XC1 t1 b1 cap_cmim w=36.4u l=36.4u
+XC2 t2 b2 cap_cmim w=36.4u l=36.4u
+XC3 t3 b3 cap_cmim w=36.4u l=36.4u
+XC4 t4 b4 cap_cmim w=36.4u l=36.4u
 
 * integrate
-* int and bpv in series set the charging time of each half, 2 x 170 ohm x 4 pF
-XINTA ta int y vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
-XINTB tb int y vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
-XBPVA ba bpv vcm vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
-XBPVB bb bpv vcm vss sg13_lv_nmos w=50u l=0.13u ng=10 ad=10.25p as=10.25p pd=59.1u ps=59.1u
+* half of the 4 pF half's switches, so each segment charges with the same 2 x 340 ohm x 2 pF
+XINT1 t1 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XINT2 t2 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XINT3 t3 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XINT4 t4 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XBPV1 b1 bpv vcm vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XBPV2 b2 bpv vcm vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XBPV3 b3 bpv vcm vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+XBPV4 b4 bpv vcm vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
 
 * reset
-XRSTA ta rst vcm vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=8.35p as=8.35p pd=48.34u ps=48.34u
-XRSTB tb rst vcm vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=8.35p as=8.35p pd=48.34u ps=48.34u
+XRST1 t1 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u ps=26.82u
+XRST2 t2 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u ps=26.82u
+XRST3 t3 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u ps=26.82u
+XRST4 t4 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u ps=26.82u
 
-* stacked read
-* small switches suffice, since the bus charges through 2 pF in series with 0.1 pF
-XRDL ba rd vrd vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
-XRDM ta rd bb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
-XRDU tb rd bus vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.65p as=2.65p pd=16.06u ps=16.06u
+* stacked read, segment 1 on vrd up to segment 4 on the bus
+* the bus charges through 0.5 pF in series with about 0.1 pF, so one finger each keeps the middle nodes light
+XRD0 b1 rd vrd vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRD1 t1 rd b2 vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRD2 t2 rd b3 vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRD3 t3 rd b4 vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRD4 t4 rd bus vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends sakmix_core_slice

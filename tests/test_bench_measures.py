@@ -201,19 +201,37 @@ def test_leak_without_y_minus_fails(tmp_path):
 
 # read of a negative sample
 
+def drift(start, end, settle):
+    """The case's bus after it settles: a straight line to end at 4.8 ns."""
+    return lambda time: start + (end - start) * (time - settle) / (4.8e-9 - settle)
+
+
 def test_readleak_known_loss(tmp_path):
     run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"]).clean()
-    # the bus is read a quarter of the 3.3 ns slot after rd0 rises at 1.45 ns, and 50 ps before it falls at 4.75 ns
-    bus = lambda time: 0.0106 + (0.0098 - 0.0106) * (time - 1.6e-9) / 3.2e-9
-    start, end = bus(1.45e-9 + 3.3e-9 / 4), bus(4.7e-9)
+    # the window opens where the bus settles at 1.6 ns and closes as rd0 starts to fall, at 95 % of its level at 4.705 ns
+    bus = drift(0.0106, 0.0098, 1.6e-9)
+    start, end = bus(1.6e-9), bus(4.705e-9)
     near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
 
 
 def test_readleak_rising_bus_counts_the_same(tmp_path):
     run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "bus_start=0.0098 bus_end=0.0106").clean()
-    bus = lambda time: 0.0098 + (0.0106 - 0.0098) * (time - 1.6e-9) / 3.2e-9
-    start, end = bus(1.45e-9 + 3.3e-9 / 4), bus(4.7e-9)
+    bus = drift(0.0098, 0.0106, 1.6e-9)
+    start, end = bus(1.6e-9), bus(4.705e-9)
     near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
+
+
+def test_readleak_window_opens_when_the_bus_settles(tmp_path):
+    run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "settle=2.5n").clean()
+    bus = drift(0.0106, 0.0098, 2.5e-9)
+    start, end = bus(2.5e-9), bus(4.705e-9)
+    near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
+
+
+def test_readleak_bus_that_never_settles_fails(tmp_path):
+    # a drift of 22 mV/ns, ten times the slope that counts as settled
+    run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "bus_end=-0.06")
+    run.failed("loss_pct", 1)
 
 
 @pytest.mark.parametrize("level", ["0", "0.5"])
