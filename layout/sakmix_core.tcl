@@ -177,6 +177,13 @@ proc mos {name cell x y upper} {
             rect $cut [expr {$strip - 0.1}] [expr {$low + 0.06}] [expr {$strip + 0.1}] [expr {$high - 0.06}]
         }
     }
+    # a lone gate pad is below the metal2 area rule, so it gets a patch on both ends
+    if {$nf == 1} {
+        set edge [expr {[dict get $g finger] / 2.0}]
+        foreach sign {1 -1} {
+            rect metal2 [expr {$x - 0.36}] [expr {$y + $sign * ($edge + 0.115)}] [expr {$x + 0.36}] [expr {$y + $sign * ($edge + 0.5)}]
+        }
+    }
     set left [expr {$x - $nf * $pitch / 2.0 - 0.16}]
     set right [expr {$x + $nf * $pitch / 2.0 + 0.16}]
     rect metal3 $left [expr {$y + $gap}] $right [expr {$y + $reach}]
@@ -199,18 +206,24 @@ proc strap_to_line {x1 x2 y strap reach line_low line_high} {
 }
 
 # metal2 from a gate bar to a control line, with via2 on the line
-proc gate_to_line {x y finger gate_side line_low line_high} {
+proc gate_to_line {x y finger gate_side line_low line_high {nf 2}} {
     set line_mid [expr {($line_low + $line_high) / 2.0}]
     if {$gate_side eq "upper"} {
         set bar [expr {$y + $finger / 2.0 + 0.2}]
     } else {
         set bar [expr {$y - $finger / 2.0 - 0.2}]
     }
-    # wide enough to swallow the gate contacts' metal2 on both sides of the centre
-    if {$line_mid > $bar} {
-        rect metal2 [expr {$x - 0.36}] $bar [expr {$x + 0.36}] [expr {$line_mid + 0.16}]
+    # wide enough to swallow the gate contacts' metal2 on both sides of the centre; with an odd
+    # finger count a contact sits on the centre, and the next ones must be swallowed whole
+    if {$nf % 2} {
+        set half 0.61
     } else {
-        rect metal2 [expr {$x - 0.36}] [expr {$line_mid - 0.16}] [expr {$x + 0.36}] $bar
+        set half 0.36
+    }
+    if {$line_mid > $bar} {
+        rect metal2 [expr {$x - $half}] $bar [expr {$x + $half}] [expr {$line_mid + 0.16}]
+    } else {
+        rect metal2 [expr {$x - $half}] [expr {$line_mid - 0.16}] [expr {$x + $half}] $bar
     }
     via 2 [expr {$x - 0.3}] [expr {$line_mid - 0.16}] [expr {$x + 0.3}] [expr {$line_mid + 0.16}]
 }
@@ -242,8 +255,8 @@ box values 0 0 0 0
 
 set gap 2.0
 set tab_zone 5.0
-set cr_width [expr {2 * [plate_half XCA $slice w]}]
-set cr_height [expr {2 * [plate_half XCA $slice l]}]
+set cr_width [expr {2 * [plate_half XC1 $slice w]}]
+set cr_height [expr {2 * [plate_half XC1 $slice l]}]
 set ch_width [expr {2 * [plate_half XCHP1 $core w]}]
 set ch_height [expr {2 * [plate_half XCHP1 $core l]}]
 set dc_width [expr {2 * [plate_half XCVCM1 $core w]}]
@@ -251,35 +264,57 @@ set dc_height [expr {2 * [plate_half XCVCM1 $core l]}]
 set rd_width [expr {2 * [plate_half XCRD1 $core w]}]
 set rd_height [expr {2 * [plate_half XCRD1 $core l]}]
 
-# switches of one half: lower-half devices sit left in a column, upper-half devices right
-set lower_devices {XRDL XBPVA XINTA XRSTA XRDM}
-set upper_devices {XBPVB XINTB XRSTB XRDU}
+# switches of one segment, left to right, each a device or a landing (a metal4 drop from a link line to the
+# bottom plate) with its plate and line. A capacitor fills two columns of both rows: segments 1 and 4 above,
+# 2 and 3 below. The heavier middle nodes 2 and 3 cross the bus zone within one column, where a link ends beside
+# its landing, and only node 1 runs along the bank to the next column.
+set segments {
+    1 {XRD1 t link1  XRST1 t vcm  XINT1 t y  XBPV1 b vcm  XRD0 b vrd}
+    2 {XRD2 t link2  XRST2 t vcm  XINT2 t y  XBPV2 b vcm  land b link1}
+    3 {land b link2  XBPV3 b vcm  XINT3 t y  XRST3 t vcm  XRD3 t link3}
+    4 {land b link3  XBPV4 b vcm  XINT4 t y  XRST4 t vcm  XRD4 t bus}
+}
 set device_gap 1.5
 set link_width 1.0
 
-proc row_width {names} {
-    set total 0
-    foreach name $names {
-        set total [expr {$total + 2 * [dict get [mos_geometry $name $::slice] halfwidth] + $::device_gap}]
+proc item_width {name} {
+    if {$name eq "land"} {
+        return $::link_width
     }
-    return $total
+    return [expr {2 * [dict get [mos_geometry $name $::slice] halfwidth]}]
 }
 
-set lower_width [row_width $lower_devices]
-set upper_width [expr {[row_width $upper_devices] + $link_width + $device_gap}]
-set column_pitch [expr {max($cr_width + $gap, $lower_width + $upper_width + 2.0)}]
+proc group_width {segment} {
+    set total 0
+    foreach {name plate net} [dict get $::segments $segment] {
+        set total [expr {$total + [item_width $name] + $::device_gap}]
+    }
+    return [expr {$total - $::device_gap}]
+}
+
+# the lower group is left-aligned in its column and the upper group right-aligned, so their metal4 runs never share x
+set column_pitch [expr {$cr_width + $gap}]
+foreach {lower upper} {2 1 3 4} {
+    if {[group_width $lower] + [group_width $upper] + 2.0 + 2 * $device_gap > $cr_width} {
+        error "segments $lower and $upper do not fit beside each other under one plate"
+    }
+}
 set end_width [expr {max($ch_width, $dc_width)}]
 
 set row_finger 0
-foreach name [concat $lower_devices $upper_devices] {
-    set row_finger [expr {max($row_finger, [dict get [mos_geometry $name $slice] finger])}]
+dict for {segment items} $segments {
+    foreach {name plate net} $items {
+        if {$name ne "land"} {
+            set row_finger [expr {max($row_finger, [dict get [mos_geometry $name $slice] finger])}]
+        }
+    }
 }
 set row_half [expr {$row_finger / 2.0 + 0.4}]
 
 # metal3 lines between the two device rows, from the lower row up: name width space-below
 set bus_lines {
     y 3.0 0.6  vcm 3.0 0.6  vrd 1.0 0.6  vss 1.0 0.6
-    link0 0.5 0.6  link1 0.5 0.5  link2 0.5 0.5  link3 0.5 0.5
+    link1 0.5 0.6  link2 0.5 0.5  link3 0.5 0.5
     int0 0.5 0.6  int1 0.5 0.5  int2 0.5 0.5  int3 0.5 0.5
     bpv0 0.5 0.5  bpv1 0.5 0.5  bpv2 0.5 0.5  bpv3 0.5 0.5
     rst0 0.5 0.5  rst1 0.5 0.5  rst2 0.5 0.5  rst3 0.5 0.5
@@ -314,7 +349,7 @@ proc column_left {c} {
     return [expr {$::bank_left + $c * $::column_pitch}]
 }
 # both end columns stand one gap from the bank, so that every half sees the same neighbour
-set right_end [expr {[column_left 3] + $cr_width + $gap}]
+set right_end [expr {[column_left 7] + $cr_width + $gap}]
 set channel_left [expr {$right_end + $end_width + 3.0}]
 
 proc line_low {name} {return [lindex [dict get $::lines $name] 0]}
@@ -430,131 +465,113 @@ proc draw_path {suffix} {
         via 3 $x1 [line_low vss] $x2 [line_high vss]
     }
 
-    # rotating capacitors: slice k's lower half in column k of the lower row, its upper half in column 3-k above
+    # rotating capacitors: capacitor k of the p path in columns 2k and 2k+1, of the n path in 6-2k and 7-2k,
+    # so that each capacitor's two paths together are centred on the bank.
+    # Every capacitor is the same drawing moved along the bank, so its middle nodes see the same wiring.
     set bus_x {}
     set link_x [dict create]
-    set link_upper [dict create]
-    foreach c {0 1 2 3} {
+    foreach c {0 1 2 3 4 5 6 7} {
         set left [column_left $c]
-        set lower_slice [lindex $slice_names $c]
-        set upper_slice [lindex $slice_names [expr {3 - $c}]]
+        set block [expr {$c / 2}]
+        if {$suffix eq "p"} {
+            set k $block
+        } else {
+            set k [expr {3 - $block}]
+        }
         set centre_x [expr {$left + $cr_width / 2.0}]
-        place [cap_cell XCA $slice] $centre_x [expr {$r1_top - $cr_height / 2.0}]
-        place [cap_cell XCB $slice] $centre_x [expr {$upper_tab + $cr_height / 2.0}]
-
-        # lower half: devices left to right, plate terminals down, line terminals up
-        set k $c
-        set x [expr {$left + 1.0}]
-        set placed {}
-        foreach name $::lower_devices {
-            set g [mos_geometry $name $slice]
-            set x [expr {$x + [dict get $g halfwidth]}]
-            lappend placed $name $x
-            set x [expr {$x + [dict get $g halfwidth] + $device_gap}]
+        if {$c % 2 == 0} {
+            set pair {2 1}
+        } else {
+            set pair {3 4}
         }
-        set plate_bottom {}
-        set plate_top {}
-        foreach {name x} $placed {
-            set g [mos_geometry $name $slice]
-            lassign [mos $name $slice $x $lower_row even] x1 x2
-            set reach [expr {[dict get $g finger] / 2.0 - 0.135}]
-            switch $name {
-                XRDL {set plate ba; set net vrd; set gate rd$k}
-                XBPVA {set plate ba; set net vcm; set gate bpv$k}
-                XINTA {set plate ta; set net y; set gate int$k}
-                XRSTA {set plate ta; set net vcm; set gate rst$k}
-                XRDM {set plate ta; set net link$k; set gate rd$k}
-            }
-            if {$plate eq "ba"} {
-                lappend plate_bottom $x1 $x2 $reach
+        foreach segment $pair row {lower upper} {
+            if {$row eq "lower"} {
+                set row_y $lower_row
+                set parity even
+                set line_side upper
+                set edge $r1_top
+                set dir 1
+                set x [expr {$left + 1.0}]
+                place [cap_cell XC$segment $slice] $centre_x [expr {$r1_top - $cr_height / 2.0}]
             } else {
-                lappend plate_top $x1 $x2 $reach
+                set row_y $upper_row
+                set parity odd
+                set line_side lower
+                set edge $upper_tab
+                set dir -1
+                set x [expr {$left + $cr_width - 1.0 - [group_width $segment]}]
+                place [cap_cell XC$segment $slice] $centre_x [expr {$upper_tab + $cr_height / 2.0}]
             }
-            strap_to_line $x1 $x2 $lower_row upper $reach [line_low $net] [line_high $net]
-            gate_to_line $x [expr {$lower_row}] [dict get $g finger] upper [line_low $gate] [line_high $gate]
-            if {$name eq "XRDM"} {
-                dict set link_x $k [list $x1 $x2]
+            set plate_bottom {}
+            set plate_top {}
+            set landing {}
+            foreach {name plate net} [dict get $::segments $segment] {
+                set width [item_width $name]
+                if {$name eq "land"} {
+                    set landing [list $x [expr {$x + $width}] $net]
+                    lappend plate_bottom $x [expr {$x + $width}] 0
+                    dict lappend link_x $net.$block $x [expr {$x + $width}]
+                    set x [expr {$x + $width + $device_gap}]
+                    continue
+                }
+                set g [mos_geometry $name $slice]
+                set x [expr {$x + $width / 2.0}]
+                lassign [mos $name $slice $x $row_y $parity] x1 x2
+                set reach [expr {[dict get $g finger] / 2.0 - 0.135}]
+                switch -glob $name {
+                    XRD* {set gate rd$k}
+                    XBPV* {set gate bpv$k}
+                    XINT* {set gate int$k}
+                    XRST* {set gate rst$k}
+                }
+                if {$plate eq "b"} {
+                    lappend plate_bottom $x1 $x2 $reach
+                } else {
+                    lappend plate_top $x1 $x2 $reach
+                }
+                strap_to_line $x1 $x2 $row_y $line_side $reach [line_low $net] [line_high $net]
+                gate_to_line $x $row_y [dict get $g finger] $line_side [line_low $gate] [line_high $gate] [dict get $g nf]
+                if {$net eq "bus"} {
+                    lappend bus_x $x1 $x2
+                } elseif {[string match link* $net]} {
+                    dict lappend link_x $net.$block $x1 $x2
+                }
+                set x [expr {$x + $width / 2.0 + $device_gap}]
             }
-        }
-        # plate tabs under the lower row
-        set xa [lindex $plate_bottom 0]
-        set xb [lindex $plate_bottom end-1]
-        set tab [bottom_tab [expr {$xa - 0.3}] [expr {$xb + 0.3}] $r1_top 1]
-        foreach {x1 x2 reach} $plate_bottom {
-            m4_run $x1 $x2 $tab [list [expr {$lower_row - $reach}] [expr {$lower_row - $::strap_gap}]]
-            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - $::strap_gap}]
-        }
-        set xa [lindex $plate_top 0]
-        set xb [lindex $plate_top end-1]
-        set island [top_tab [expr {$xa - 0.5}] [expr {$xb + 0.5}] $r1_top 1]
-        foreach {x1 x2 reach} $plate_top {
-            m4_run $x1 $x2 $island [list [expr {$lower_row - $reach}] [expr {$lower_row - $::strap_gap}]]
-            via 3 $x1 [expr {$lower_row - $reach}] $x2 [expr {$lower_row - $::strap_gap}]
-        }
-        if {$c == 0 && $suffix eq "p"} {
-            # the lower half's bottom plate of slice xs0p, read by the read-leak bench
-            label_net xs0p.ba metal5 [expr {$xa - 0.3}] [expr {$r1_top + 1.4}] [expr {$xa + 0.5}] [expr {$r1_top + 2.2}]
-        }
 
-        # upper half: devices right-aligned, plate terminals up, line terminals down
-        set k [expr {3 - $c}]
-        set x [expr {$left + $cr_width - 1.0}]
-        set placed {}
-        foreach name [lreverse $::upper_devices] {
-            set g [mos_geometry $name $slice]
-            set x [expr {$x - [dict get $g halfwidth]}]
-            lappend placed $name $x
-            set x [expr {$x - [dict get $g halfwidth] - $device_gap}]
-        }
-        set link_right [expr {$x + $device_gap / 2.0}]
-        set link_left [expr {$link_right - $link_width}]
-        set plate_bottom [list $link_left $link_right]
-        set plate_top {}
-        foreach {name x} $placed {
-            set g [mos_geometry $name $slice]
-            lassign [mos $name $slice $x $upper_row odd] x1 x2
-            set reach [expr {[dict get $g finger] / 2.0 - 0.135}]
-            switch $name {
-                XBPVB {set plate bb; set net vcm; set gate bpv$k}
-                XINTB {set plate tb; set net y; set gate int$k}
-                XRSTB {set plate tb; set net vcm; set gate rst$k}
-                XRDU {set plate tb; set net bus; set gate rd$k}
+            # plate tabs on the cap edge that faces the row
+            set xa [lindex $plate_bottom 0]
+            set xb [lindex $plate_bottom end-1]
+            set tab [bottom_tab [expr {$xa - 0.3}] [expr {$xb + 0.3}] $edge $dir]
+            foreach {x1 x2 reach} $plate_bottom {
+                if {$reach == 0} {
+                    continue
+                }
+                set strap [list [expr {$row_y - $dir * $reach}] [expr {$row_y - $dir * $::strap_gap}]]
+                set strap [lsort -real $strap]
+                m4_run $x1 $x2 $tab $strap
+                via 3 $x1 [lindex $strap 0] $x2 [lindex $strap 1]
             }
-            if {$plate eq "bb"} {
-                lappend plate_bottom $x1 $x2
-            } else {
-                lappend plate_top $x1 $x2 $reach
+            if {[llength $landing] > 0} {
+                lassign $landing x1 x2 net
+                m4_run $x1 $x2 $tab [list [line_low $net] [line_high $net]]
+                via 3 $x1 [line_low $net] $x2 [line_high $net]
             }
-            strap_to_line $x1 $x2 $upper_row lower $reach [line_low $net] [line_high $net]
-            gate_to_line $x $upper_row [dict get $g finger] lower [line_low $gate] [line_high $gate]
-            if {$name eq "XRDU"} {
-                lappend bus_x $x1 $x2
+            set xa [lindex $plate_top 0]
+            set xb [lindex $plate_top end-1]
+            set island [top_tab [expr {$xa - 0.5}] [expr {$xb + 0.5}] $edge $dir]
+            foreach {x1 x2 reach} $plate_top {
+                set strap [lsort -real [list [expr {$row_y - $dir * $reach}] [expr {$row_y - $dir * $::strap_gap}]]]
+                m4_run $x1 $x2 $island $strap
+                via 3 $x1 [lindex $strap 0] $x2 [lindex $strap 1]
             }
-        }
-        set reach [expr {$row_half - 0.4 - 0.135}]
-        set tab [bottom_tab [expr {[lindex $plate_bottom 0] - 0.3}] [expr {[lindex $plate_bottom end] + 0.3}] $upper_tab -1]
-        # the link from the lower half's read switch lands on this bottom plate
-        m4_run $link_left $link_right $tab [list [line_low link$k] [line_high link$k]]
-        via 3 $link_left [line_low link$k] $link_right [line_high link$k]
-        dict set link_upper $k [list $link_left $link_right]
-        foreach {x1 x2} [lrange $plate_bottom 2 end] {
-            m4_run $x1 $x2 $tab [list [expr {$upper_row + $::strap_gap}] [expr {$upper_row + $reach}]]
-            via 3 $x1 [expr {$upper_row + $::strap_gap}] $x2 [expr {$upper_row + $reach}]
-        }
-        set xa [lindex $plate_top 0]
-        set xb [lindex $plate_top end-1]
-        set island [top_tab [expr {$xa - 0.5}] [expr {$xb + 0.5}] $upper_tab -1]
-        foreach {x1 x2 reach} $plate_top {
-            m4_run $x1 $x2 $island [list [expr {$upper_row + $::strap_gap}] [expr {$upper_row + $reach}]]
-            via 3 $x1 [expr {$upper_row + $::strap_gap}] $x2 [expr {$upper_row + $reach}]
         }
     }
 
-    # links from each lower half's read switch to its upper half's bottom plate
-    foreach k {0 1 2 3} {
-        set xs [concat [dict get $link_x $k] [dict get $link_upper $k]]
-        rect metal3 [expr {min([lindex $xs 0], [lindex $xs 2])}] [line_low link$k] \
-            [expr {max([lindex $xs 1], [lindex $xs 3])}] [line_high link$k]
+    # middle-node links along the bus zone, one a capacitor on each of the three link lines
+    dict for {key xs} $link_x {
+        set net [lindex [split $key .] 0]
+        rect metal3 [tcl::mathfunc::min {*}$xs] [line_low $net] [tcl::mathfunc::max {*}$xs] [line_high $net]
     }
 
     # lines of the bus zone
@@ -566,8 +583,9 @@ proc draw_path {suffix} {
     foreach name {vrd int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rst0 rst1 rst2 rst3 rd0 rd1 rd2 rd3} {
         line_to_channel $name [expr {[column_left 0] + 0.5}]
     }
-    set bus_left [tcl::mathfunc::min {*}$bus_x]
-    set bus_right [tcl::mathfunc::max {*}$bus_x]
+    # the bus spans the bank, so that every capacitor's upper landings cross it alike
+    set bus_left [expr {min([column_left 0] + 0.5, [tcl::mathfunc::min {*}$bus_x])}]
+    set bus_right [expr {max([column_left 7] + $cr_width - 0.5, [tcl::mathfunc::max {*}$bus_x])}]
     if {$suffix eq "p"} {
         set port 21
     } else {
