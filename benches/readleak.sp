@@ -6,9 +6,10 @@
 .param flo=2.4g
 .param tedge=30p
 .param gate_p=0.75 gate_n=0.75
-* a stack of four reads four times the sample, so -0.05 V on Y puts the bus where a -0.1 V sample
-* on the two-half stack put it, near the lowest level a full-scale sample reaches
-.param sample=-0.05
+* the bus must sit where a -0.1 V sample on the landed two-half stack put it, 0.023 V at -40 C and 0.033 V at
+* 85 C at ff_cold on its extracted core. the stack of four reads four times the sample, but the bus's share of
+* the smaller stacked capacitance and the charge of the read leave it about 0.07 V on Y to reach that level
+.param sample=-0.07
 
 * supplies
 vsup vdd 0 {vdd}

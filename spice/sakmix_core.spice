@@ -54,7 +54,7 @@ XC3 t3 b3 cap_cmim w=36.4u l=36.4u
 XC4 t4 b4 cap_cmim w=36.4u l=36.4u
 
 * integrate
-* half of the 4 pF half's switches, so each segment charges with the same 2 x 340 ohm x 2 pF
+* half the width of a 4 pF half's switches, so int and bpv of about 340 ohm each charge 2 pF as fast as before
 XINT1 t1 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
 XINT2 t2 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
 XINT3 t3 int y vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u

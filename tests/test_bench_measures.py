@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -201,31 +202,71 @@ def test_leak_without_y_minus_fails(tmp_path):
 
 # read of a negative sample
 
-def drift(start, end, settle):
-    """The case's bus after it settles: a straight line to end at 4.8 ns."""
-    return lambda time: start + (end - start) * (time - settle) / (4.8e-9 - settle)
+LO_SPAN = 1 / 2.4e9
+
+
+def case_bus(start, end, settle):
+    """The case's bus: 0.35 V until 1.4 ns, a ramp to start at the settle time, then a straight line to end at 4.8 ns."""
+    return lambda time: float(np.interp(time, [0, 1.4e-9, settle, 4.8e-9], [0.35, 0.35, start, end]))
+
+
+def settled_at(bus, read_on=1.45e-9, read_end=4.7e-9):
+    """The measure's rule: probes every 25 ps from read_on, and the window opens one lo period after the first
+    probe where the bus's mean over the next period moves less than 2 mV/ns from the mean over the period before."""
+    def mean(first, last):
+        times = np.linspace(first, last, 2001)
+        return float(np.mean([bus(time) for time in times]))
+    probe = read_on
+    while probe + 2 * LO_SPAN < read_end:
+        if abs(mean(probe + LO_SPAN, probe + 2 * LO_SPAN) - mean(probe, probe + LO_SPAN)) / LO_SPAN < 2e6:
+            return probe + LO_SPAN
+        probe += 25e-12
+    raise AssertionError("the case never settles")
 
 
 def test_readleak_known_loss(tmp_path):
     run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"]).clean()
-    # the window opens where the bus settles at 1.6 ns and closes as rd0 starts to fall, at 95 % of its level at 4.705 ns
-    bus = drift(0.0106, 0.0098, 1.6e-9)
-    start, end = bus(1.6e-9), bus(4.705e-9)
+    # the bus stops at 1.6 ns, so the window opens one lo period later and closes as rd0 leaves its level at 4.7 ns
+    bus = case_bus(0.0106, 0.0098, 1.6e-9)
+    opens = settled_at(bus)
+    assert opens == pytest.approx(1.6e-9 + LO_SPAN, abs=1e-12)
+    start, end = bus(opens), bus(4.7e-9 + 1e-13)
+    near(run["settled"], [opens], 2e-12)
     near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
 
 
 def test_readleak_rising_bus_counts_the_same(tmp_path):
     run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "bus_start=0.0098 bus_end=0.0106").clean()
-    bus = drift(0.0098, 0.0106, 1.6e-9)
-    start, end = bus(1.6e-9), bus(4.705e-9)
+    bus = case_bus(0.0098, 0.0106, 1.6e-9)
+    start, end = bus(settled_at(bus)), bus(4.7e-9 + 1e-13)
     near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
 
 
 def test_readleak_window_opens_when_the_bus_settles(tmp_path):
     run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "settle=2.5n").clean()
-    bus = drift(0.0106, 0.0098, 2.5e-9)
-    start, end = bus(2.5e-9), bus(4.705e-9)
+    bus = case_bus(0.0106, 0.0098, 2.5e-9)
+    opens = settled_at(bus)
+    # the slow ramp into 2.5 ns already passes the slope test one probe early
+    assert 2.5e-9 + LO_SPAN - 30e-12 < opens < 2.5e-9 + LO_SPAN
+    start, end = bus(opens), bus(4.7e-9 + 1e-13)
+    near(run["settled"], [opens], 2e-12)
     near(run["loss_pct"], [100 * abs(end - start) / abs(0.186 - start)], 1e-4)
+
+
+def test_readleak_return_level_moving_with_the_bus_loses_nothing(tmp_path):
+    run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"], "base_end=0.1852").clean()
+    # the return falls by the bus's own 0.8 mV over the same time, so the sample above it stands still
+    near(run["loss_pct"], [0.0], 1e-4)
+
+
+def test_readleak_return_level_moving_alone_counts(tmp_path):
+    run = simulate(tmp_path, "readleak_measure_waves.sp", [".include @readleak_measure.inc"],
+                   "bus_end=0.0106 base_end=0.1868").clean()
+    bus = case_bus(0.0106, 0.0106, 1.6e-9)
+    opens = settled_at(bus)
+    base = case_bus(0.186, 0.1868, 1.6e-9)
+    start, end = bus(opens) - base(opens), bus(4.7e-9 + 1e-13) - base(4.7e-9 + 1e-13)
+    near(run["loss_pct"], [100 * abs(end - start) / abs(start)], 1e-4)
 
 
 def test_readleak_bus_that_never_settles_fails(tmp_path):
