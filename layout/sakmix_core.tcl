@@ -311,15 +311,17 @@ dict for {segment items} $segments {
 }
 set row_half [expr {$row_finger / 2.0 + 0.4}]
 
-# metal3 lines between the two device rows, from the lower row up: name width space-below
+# metal3 lines between the two device rows, from the lower row up: name width space-below.
+# vss parts the links from the controls and shield parts the read lines from the bus, so that no control edge
+# reaches a middle node or the bus of one capacitor more than another's
 set bus_lines {
-    y 3.0 0.6  vcm 3.0 0.6  vrd 1.0 0.6  vss 1.0 0.6
-    link1 0.5 0.6  link2 0.5 0.5  link3 0.5 0.5
+    y 3.0 0.6  vcm 3.0 0.6  vrd 1.0 0.6
+    link1 0.5 0.6  link2 0.5 0.5  link3 0.5 0.5  vss 1.0 0.6
     int0 0.5 0.6  int1 0.5 0.5  int2 0.5 0.5  int3 0.5 0.5
     bpv0 0.5 0.5  bpv1 0.5 0.5  bpv2 0.5 0.5  bpv3 0.5 0.5
     rst0 0.5 0.5  rst1 0.5 0.5  rst2 0.5 0.5  rst3 0.5 0.5
     rd0 0.5 0.5  rd1 0.5 0.5  rd2 0.5 0.5  rd3 0.5 0.5
-    bus 0.5 2.5
+    shield 0.5 0.8  bus 0.5 1.2
 }
 
 # centre row: lo switches on the centre line, vrd decoupling and the return divider
@@ -356,7 +358,8 @@ proc line_low {name} {return [lindex [dict get $::lines $name] 0]}
 proc line_high {name} {return [lindex [dict get $::lines $name] 1]}
 
 # channel of vertical metal4 lines joining both paths' controls and supplies
-set channel_lines {vss 3.0 vcm 3.0 vrd 1.5 int0 0.6 int1 0.6 int2 0.6 int3 0.6 bpv0 0.6 bpv1 0.6 bpv2 0.6 bpv3 0.6
+# vrd stands between the two quiet supplies, since int0 beside it pulled vrd by 2 mV on each of its edges
+set channel_lines {vss 3.0 vrd 1.5 vcm 3.0 int0 0.6 int1 0.6 int2 0.6 int3 0.6 bpv0 0.6 bpv1 0.6 bpv2 0.6 bpv3 0.6
     rst0 0.6 rst1 0.6 rst2 0.6 rst3 0.6 rd0 0.6 rd1 0.6 rd2 0.6 rd3 0.6}
 set channel [dict create]
 set at $channel_left
@@ -583,7 +586,12 @@ proc draw_path {suffix} {
     foreach name {vrd int0 int1 int2 int3 bpv0 bpv1 bpv2 bpv3 rst0 rst1 rst2 rst3 rd0 rd1 rd2 rd3} {
         line_to_channel $name [expr {[column_left 0] + 0.5}]
     }
-    # the bus spans the bank, so that every capacitor's upper landings cross it alike
+    # rd3 beside the bus lifted capacitor 3's reads by 8 mV before the shield
+    lassign [channel_x vss] v1 v2
+    rect metal3 [expr {[column_left 0] + 0.5}] [line_low shield] $v2 [line_high shield]
+    via 3 $v1 [line_low shield] $v2 [line_high shield]
+
+    # the bus spans the bank, so that every capacitor's upper switches and landings cross it alike
     set bus_left [expr {min([column_left 0] + 0.5, [tcl::mathfunc::min {*}$bus_x])}]
     set bus_right [expr {max([column_left 7] + $cr_width - 0.5, [tcl::mathfunc::max {*}$bus_x])}]
     if {$suffix eq "p"} {

@@ -37,7 +37,7 @@ XRD1, XRD2 and XRD3 during the read.
 The stack return vrd is unchanged: the rppd divider puts it at 0.175 V at
 tt, ss_cold, ss_hot and ff_cold (operating point of the extracted core in
 reset, also at ff_cold and 85 C). During the read of the read-leak bench it
-rises to 0.185 to 0.189 V at ff_cold, because the read's charge lands on
+rises to 0.186 to 0.190 V at ff_cold, because the read's charge lands on
 its 10 pF of decoupling.
 
 Drawing
@@ -55,7 +55,12 @@ the read, so it gets a short link.
 
 Every capacitor is the same drawing moved along the bank, and the bus and
 every control line span the whole bank, so the middle nodes of all
-capacitors see the same wiring. The end columns stand one gap from the bank
+capacitors see the same wiring. A vss line parts the link lines from the
+control lines, and another parts the read lines from the bus. Without the
+second, rd3 beside the bus lifted every read of capacitor 3 by 8 mV at tt,
+and before the first, int0 beside the link lines moved capacitor 0's reads
+by 1 mV. In the channel, vrd stands between vss and vcm, because int0 beside
+it pulled vrd by 2 mV on each of its edges. The end columns stand one gap from the bank
 on both sides, as before. In the p path capacitor k takes columns 2k and
 2k + 1, and in the n path columns 6 - 2k and 7 - 2k. Each capacitor's two
 paths together are therefore centred on the bank, and a linear gradient
@@ -67,7 +72,7 @@ capacitance makes a gain pattern of four directly.
 
 The wiring capacitance of the middle nodes, from Magic's extraction
 (``make layout``, build/layout/sakmix_core_merged.spice), is the same for
-all eight capacitors within 0.1 fF. Junctions and gate overlaps of the
+all eight capacitors within 0.05 fF. Junctions and gate overlaps of the
 switches come on top of it through the devices.
 
 .. list-table:: Extracted wiring capacitance of the middle nodes
@@ -78,16 +83,16 @@ switches come on top of it through the devices.
      - Bottom plate side
    * - 1 (t1, b2)
      - 22.6 fF
-     - 33.2 fF
+     - 33.3 fF
    * - 2 (t2, b3)
-     - 22.6 fF
-     - 35.8 fF
+     - 22.7 fF
+     - 35.3 fF
    * - 3 (t3, b4)
      - 22.6 fF
-     - 33.0 fF
+     - 33.1 fF
 
 Each side includes 4.2 fF to the other plate of its own segment, in
-parallel with the MIM. The read bus carries 40.2 fF of wiring.
+parallel with the MIM. The read bus carries 43.3 fF of wiring.
 
 Results
 -------
@@ -101,8 +106,8 @@ All figures come from the extracted core unless a line says otherwise.
      - Value
      - Run
    * - read gain, bus above vrd over the sample held on Y, tt
-     - 2.982 to 2.984 for the four capacitors, equal on both paths
-       (spread 0.07 %)
+     - 2.9709 to 2.9710 for the four capacitors on both paths
+       (spread 0.003 %)
      - a deck outside the project on the merged extraction, with
        sakmix_sf and 0.5 pF at its outputs, samples of plus and minus
        50 mV, gain from their difference
@@ -110,13 +115,13 @@ All figures come from the extracted core unless a line says otherwise.
      - 3.30
      - the same deck on spice/sakmix_core.spice
    * - bus capacitance, stack's capacitance seen from the bus, tt
-     - 74.4 fF and 0.63 pF
+     - 77.5 fF and 0.63 pF
      - ``ac`` at 10 MHz into read_p with rd0 on and off
    * - read loss of the middle nodes, tt
-     - 1.6 dB (3.33 of 4)
+     - 1.57 dB (3.34 of 4)
      - from the two lines above; the bus's share is 0.89
    * - read_leak, ff_cold, -40 C and 85 C
-     - 0.29 % and 0.37 %
+     - 0.34 % and 0.42 %
      - ``signoff sim signoff/sakmix.toml readleak --corner ff_cold``
    * - xp_capacitance
      - 47.0 to 48.0 fF
@@ -125,7 +130,7 @@ All figures come from the extracted core unless a line says otherwise.
      - clean, match, caught by LVS
      - ``signoff run signoff/sakmix_core.toml``
    * - sampling_skew and control_gap, ss_cold
-     - 0.43 ps and 373 ps
+     - 0.45 ps and 373 ps (0.85 mW drawn)
      - ``signoff sim signoff/sakmix.toml retime --corner ss_cold``
    * - follower_headroom, ss_cold
      - 0.323 V
@@ -134,13 +139,13 @@ All figures come from the extracted core unless a line says otherwise.
 The bus's share of the stack is 0.89, where the plan's two-half stack gave
 0.97, because the stack now has a quarter of the capacitance against the
 same follower gate and bus wiring. With the middle nodes that puts the read
-at 2.55 dB under four times the sample.
+at 2.58 dB under four times the sample.
 
 Read-leak bench
 ---------------
 
-The bench holds -0.07 V on Y. That puts the bus at 0.018 V (-40 C) and
-0.039 V (85 C) at ff_cold, where a -0.1 V sample on the landed two-half
+The bench holds -0.07 V on Y. That puts the bus at 0.020 V (-40 C) and
+0.041 V (85 C) at ff_cold, where a -0.1 V sample on the landed two-half
 stack put it (0.023 V and 0.033 V, the same bench on the landed extracted
 core). A -0.05 V sample leaves the bus at 0.073 V and 0.094 V, because the
 bus's share of the smaller stack and the charge of the read lift it.
@@ -152,8 +157,8 @@ window then opens one period later. A bus that never settles leaves the
 measure without a value. The loss is taken on the bus above vrd, because
 vrd recovers from the read's charge with a time constant of tens of
 nanoseconds and carries the bus of both paths with it. The window covers
-2.33 to 2.46 ns of the 3.25 ns from rd0 rising, since the bus of the
-extracted core settles about 0.5 ns into the slot.
+2.31 to 2.43 ns of the 3.25 ns from rd0 rising, since the bus of the
+extracted core settles about 0.4 to 0.5 ns into the slot.
 
 Attempts
 --------
@@ -170,7 +175,8 @@ Attempts
    0.45 % and 0.67 %. Most of that drift was vrd relaxing after the read.
    The loss is now taken above vrd.
 3. With -0.07 V on Y, which puts the bus where the landed design's bench
-   put it, the extracted core gives 0.29 % and 0.37 %. The bus-side read
+   put it, the extracted core gives 0.29 % and 0.37 %, and 0.34 % and
+   0.42 % with the shield lines of the final drawing. The bus-side read
    switches are 5 um (10 um before), and vrd is unchanged.
 
 The first drawing had 40 metal2 area errors and 128 metal2 notches in
