@@ -45,6 +45,9 @@ meas ac gm_ms find gmag at=100meg
 meas ac gm_1g2_ms find gmag at=1.2g
 meas ac gm_2g4_ms find gmag at=2.4g
 meas ac s11_db find s11 at=2.4g
+let return_loss = -s11
+meas ac return_loss_db find return_loss at=2.4g
+meas ac return_loss_low_db find return_loss at=1.2g
 
 * current into x, less what leaves through the coupling capacitor
 alter vrf acmag = 0

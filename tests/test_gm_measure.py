@@ -38,8 +38,32 @@ def test_linear_standin_gives_its_known_figures(tmp_path):
     assert figures["cx_100m_ff"] == [pytest.approx(300, rel=1e-3)]
     # a 100 ohm input behind the 50 ohm source reflects a third of the wave
     assert figures["s11_db"] == [pytest.approx(20 * math.log10(1 / 3), abs=0.01)]
+    assert figures["return_loss_db"] == [pytest.approx(-20 * math.log10(1 / 3), abs=0.01)]
+    assert figures["return_loss_low_db"] == [pytest.approx(-20 * math.log10(1 / 3), abs=0.01)]
     assert figures["gm_ms"] == [pytest.approx(held_current_ms(100e6), rel=1e-3)]
     assert figures["gm_2g4_ms"] == [pytest.approx(held_current_ms(2.4e9), rel=1e-3)]
+
+
+def shunt_rc_return_loss_db(frequency):
+    """Return loss of 50 ohm beside 1 pF, seen from a 50 ohm source."""
+    susceptance = 2 * math.pi * frequency * 1e-12 * 50
+    return -20 * math.log10(susceptance / math.sqrt(4 + susceptance**2))
+
+
+def test_return_loss_is_taken_at_each_lo(tmp_path):
+    code, figures = run_deck(tmp_path, "gm_shunt_rc")
+    assert code == 0
+    # 9.05 dB at 2.4 GHz and 14.64 dB at 1.2 GHz, so a swapped frequency shows
+    assert figures["return_loss_db"] == [pytest.approx(shunt_rc_return_loss_db(2.4e9), abs=0.02)]
+    assert figures["return_loss_low_db"] == [pytest.approx(shunt_rc_return_loss_db(1.2e9), abs=0.02)]
+    assert figures["s11_db"] == [pytest.approx(-figures["return_loss_db"][0], abs=1e-6)]
+
+
+def test_sweep_short_of_the_high_lo_gives_no_return_loss(tmp_path):
+    broken = tmp_path / "short_sweep.sp"
+    broken.write_text(DECK.read_text().replace("ac lin 24 100meg 2.4g\nlet gmag", "ac lin 12 100meg 1.2g\nlet gmag"))
+    code, figures = run_deck(tmp_path, "gm_shunt_rc", deck=broken)
+    assert "return_loss_db" not in figures
 
 
 def test_saturated_devices_give_positive_margins(tmp_path):

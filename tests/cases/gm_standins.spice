@@ -44,3 +44,24 @@ xmn1 dev gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 vgn gn vss 0.8
 vdn dn vss 0.02
 .ends gm_cascodes_triode
+
+* the linear transconductor behind a 50 ohm, 1 pF input, whose return loss falls with frequency
+.subckt gm_shunt_rc rf_in xp ibias vbn vdd vss
+rin rf_in vss 50
+cin rf_in vss 1p
+gm vss x rf_in vss 40m
+rx x xdc 1.5k
+vxdc xdc vss 0.5
+cx x vss 300f
+cc x xp 2p
+rdraw vdd vss 1.2k
+rbias ibias vss 1k
+rvbn vbn vss 1k
+vdev dev vss 1.2
+xmp1 vss gp dev dev sg13_lv_pmos w=1u l=0.13u ng=1
+xmp2 vss gp dev dev sg13_lv_pmos w=1u l=0.13u ng=1
+vgp gp dev -0.6
+xmn2 dev gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmn1 dev gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+vgn gn vss 0.6
+.ends gm_shunt_rc
