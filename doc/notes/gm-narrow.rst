@@ -118,12 +118,27 @@ plan's 2.2 kohm at ss_hot and ss_cold. The power at ff_cold is above the
 plan's 3.6 mW, which the plan gives at the typical corner, because the mirror
 delivers 2.65 mA at 1.32 V.
 
-With the core attached (``signoff sim signoff/sakmix.toml leak --corner
-ss_cold --samples 0 -j 1``, schematic transconductor, landed two-half core),
-cp_ff fell from 308.8 fF to 234.8 fF, the leak bench's Rp rose from 0.83 to
-2.59 kohm, and lambda_pct fell from 4.29 % to 3.65 %. The cp_total and
-leak_lambda rows are still missed there, which the overlap and the core
-must close.
+With the core attached (``signoff sim signoff/sakmix.toml leak --corner C
+--samples 0 -j 1``, schematic transconductor, landed two-half core), the leak
+bench gave the figures below, the 3.9 mA inverter in brackets. The cp_total
+and leak_lambda rows are still missed, which the overlap and the core must
+close.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - cp_ff
+     - 233.9 (304.9)
+     - 234.8 (308.8)
+   * - rp_kohm (leak bench)
+     - 2.49 (0.85)
+     - 2.59 (0.83)
+   * - lambda_pct
+     - 3.36 (3.95)
+     - 3.65 (4.29)
 
 Attempts
 --------
