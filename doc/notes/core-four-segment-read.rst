@@ -145,8 +145,8 @@ Read-leak bench
 ---------------
 
 The bench holds -0.07 V on Y. That puts the bus at 0.020 V (-40 C) and
-0.041 V (85 C) at ff_cold, where a -0.1 V sample on the landed two-half
-stack put it (0.023 V and 0.033 V, the same bench on the landed extracted
+0.041 V (85 C) at ff_cold, where a -0.1 V sample on the earlier two-half
+stack put it (0.023 V and 0.033 V, the same bench on the earlier extracted
 core). A -0.05 V sample leaves the bus at 0.073 V and 0.094 V, because the
 bus's share of the smaller stack and the charge of the read lift it.
 
@@ -174,7 +174,7 @@ Attempts
 2. With -0.05 V on Y and the bus taken on its own, the extracted core gave
    0.45 % and 0.67 %. Most of that drift was vrd relaxing after the read.
    The loss is now taken above vrd.
-3. With -0.07 V on Y, which puts the bus where the landed design's bench
+3. With -0.07 V on Y, which puts the bus where the earlier design's bench
    put it, the extracted core gives 0.29 % and 0.37 %, and 0.34 % and
    0.42 % with the shield lines of the final drawing. The bus-side read
    switches are 5 um (10 um before), and vrd is unchanged.

@@ -119,7 +119,7 @@ plan's 3.6 mW, which the plan gives at the typical corner, because the mirror
 delivers 2.65 mA at 1.32 V.
 
 With the core attached (``signoff sim signoff/sakmix.toml leak --corner C
---samples 0 -j 1``, schematic transconductor, landed two-half core), the leak
+--samples 0 -j 1``, schematic transconductor, earlier two-half core), the leak
 bench gave the figures below, the 3.9 mA inverter in brackets. The cp_total
 and leak_lambda rows are still missed, which the overlap and the core must
 close.
