@@ -27,14 +27,19 @@ XNC2 lo_clk clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XPC2 lo_clk clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
 
 * late copies
-XND1 xd xb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPD1 xd xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XND2 xbd x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPD2 xbd x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the release delay is part inverter and part rppd into the nand gates. the rc
+* share slows less at ss than an inverter does (about 1.5 times against 2.4
+* times from ff_cold), so the overlap stays nearer its floor at the slow corners
+XND1 xd0 xb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=1.68u ps=3.36u
+XPD1 xd0 xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
+XRD1 xd0 xd vss rppd w=0.5u l=4u b=0
+XND2 xbd0 x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=1.68u ps=3.36u
+XPD2 xbd0 x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
+XRD2 xbd0 xbd vss rppd w=0.5u l=4u b=0
 
 * overlap nands
 * each nand takes its own lo copy and a late copy made by inverting the other
-* phase, so its driver goes high with the lo edge and low one inverter delay
+* phase, so its driver goes high with the lo edge and low one release delay
 * late. skew between x and xb in either direction can only lengthen the overlap.
 XNA1 na xd sa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNA2 sa x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -46,8 +51,11 @@ XPB1 nb xbd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XPB2 nb xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * drivers
+* the first pmos is 4.5 um so that a driver falls a little faster than it rises.
+* at 3 um the falling path lagged by about 10 ps at tt and 20 to 25 ps at ss_hot,
+* which all went into the overlap
 XNA3 na1 na vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XPA3 na1 na vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPA3 na1 na vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 XNA4 na2 na1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
 XPA4 na2 na1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
 XNA5 na3 na2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=6.36u ps=9.54u
@@ -55,7 +63,7 @@ XPA5 na3 na2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ad=3.4p as=4.25p pd=12.7u p
 XNA6 drva na3 vss vss sg13_lv_nmos w=22u l=0.13u ng=8 ad=3.74p as=4.68p pd=13.7u ps=17.2u
 XPA6 drva na3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 ad=7.48p as=8.42p pd=27.4u ps=30.9u
 XNB3 nb1 nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XPB3 nb1 nb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPB3 nb1 nb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 XNB4 nb2 nb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
 XPB4 nb2 nb1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
 XNB5 nb3 nb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=6.36u ps=9.54u
