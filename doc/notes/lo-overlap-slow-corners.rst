@@ -103,6 +103,14 @@ range with the overlap counted and 4.45 % in the low range. The static
 capacitance at X and X' (cp_ff) is 308.8 fF and does not depend on the
 buffer. The start-up bench at ss_cold divides by 4.000.
 
+Over 20 mismatch samples at tt (``signoff sim signoff/sakmix.toml lo
+--corner tt --samples 20``) the overlap ranges from 8.76 ps to 22.7 ps, and
+the worst crossing of sample 20 misses the 10 ps floor. The previous netlist
+stayed about 4.5 ps under its nominal figure, and this one falls 7.6 ps under
+it, so the row lo_overlap_mismatch is not met with this netlist. Which device
+carries the larger spread (the rppd resistors, the smaller late inverters or
+the wider taper PMOS) has not been simulated.
+
 The overlap at ss_cold and ss_hot is still above the 20 ps aimed at. A shorter
 release delay lowers ff_cold and tt with it, and tt must keep room for
 mismatch, as the 5 um trial showed.
