@@ -29,13 +29,15 @@ XPC2 lo_clk clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.6
 * late copies
 * the release delay is part inverter and part rppd into the nand gates. the rc
 * share slows less at ss than an inverter does (about 1.5 times against 2.4
-* times from ff_cold), so the overlap stays nearer its floor at the slow corners
+* times from ff_cold), so the overlap stays nearer its floor at the slow corners.
+* the rppd is 0.6/6 um to hold about 19 ps at tt, because gate length mismatch
+* in the tapers puts the worst of 20 samples about 7.6 ps under that
 XND1 xd0 xb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=1.68u ps=3.36u
 XPD1 xd0 xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
-XRD1 xd0 xd vss rppd w=0.5u l=4u b=0
+XRD1 xd0 xd vss rppd w=0.6u l=6u b=0
 XND2 xbd0 x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=1.68u ps=3.36u
 XPD2 xbd0 x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
-XRD2 xbd0 xbd vss rppd w=0.5u l=4u b=0
+XRD2 xbd0 xbd vss rppd w=0.6u l=6u b=0
 
 * overlap nands
 * each nand takes its own lo copy and a late copy made by inverting the other
