@@ -6,9 +6,10 @@
 .param flo=2.4g
 .param tedge=30p
 .param gate_p=0.75 gate_n=0.75
-* the bus must sit where a -0.1 V sample on the earlier two-half stack put it, 0.023 V at -40 C and 0.033 V at
-* 85 C at ff_cold on its extracted core. the stack of four reads four times the sample, but the bus's share of
-* the smaller stacked capacitance and the charge of the read leave it about 0.07 V on Y to reach that level
+* -0.07 V on Y put the bus where a -0.1 V sample on the earlier two-half stack put it, 0.023 V at -40 C and
+* 0.033 V at 85 C at ff_cold on its extracted core. the stack of four reads four times the sample, but the bus's
+* share of the smaller stacked capacitance and the charge of the read leave it about 0.07 V on Y to reach that level.
+* the sample is kept with vrd at 0.4 vcm, which leaves the bus 1 mV and 22 mV above vss
 .param sample=-0.07
 
 * supplies

@@ -760,9 +760,8 @@ rect metal4 $v1 4.0 $v2 8.0
 
 set res_x [expr {$rd_left - 6.0}]
 set res_y [expr {$res_l / 2.0 + 1.5}]
-set res_cell [device_cell rppd [list w [size $core XRRT w] l $res_l bar 0 guard 0]]
-place $res_cell $res_x $res_y
-place $res_cell $res_x [expr {-$res_y}]
+place [device_cell rppd [list w [size $core XRRT w] l $res_l bar 0 guard 0]] $res_x $res_y
+place [device_cell rppd [list w [size $core XRRB w] l $res_l bar 0 guard 0]] $res_x [expr {-$res_y}]
 set head [expr {$res_l / 2.0 + 0.24}]
 # upper resistor from vcm down to vrd, lower from vrd down to vss
 set vcm_line [list [expr {$res_y + $head + 1.0}] [expr {$res_y + $head + 2.0}]]

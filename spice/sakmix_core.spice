@@ -34,8 +34,9 @@ XS3N yn read_n int3 bpv3 rd3 rst3 vcm vrd vss sakmix_core_slice
 
 * stack return
 * the stack returns to about 0.15 V rather than vss, so that a -0.2 V sample never lifts an off switch's Vgs above zero
+* the lower leg is 1.5 times as wide, which puts vrd at 0.4 vcm (0.14 V) and leaves the follower's current source 35 mV more
 XRRT vcm vrd vss rppd w=1u l=20u b=0
-XRRB vrd vss vss rppd w=1u l=20u b=0
+XRRB vrd vss vss rppd w=1.5u l=20u b=0
 XCRD1 vrd vss cap_cmim w=57.7u l=57.7u
 XCRD2 vrd vss cap_cmim w=57.7u l=57.7u
 
@@ -71,7 +72,7 @@ XRST3 t3 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u
 XRST4 t4 rst vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.55p as=4.55p pd=26.82u ps=26.82u
 
 * stacked read, segment 1 on vrd up to segment 4 on the bus
-* the bus charges through 0.5 pF in series with about 0.1 pF, so one finger each keeps the middle nodes light
+* the bus charges through 0.5 pF in series with about 0.1 pF and settles ahead of the follower, so one finger each keeps the middle nodes light
 XRD0 b1 rd vrd vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRD1 t1 rd b2 vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRD2 t2 rd b3 vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u

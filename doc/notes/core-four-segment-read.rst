@@ -34,11 +34,13 @@ XRD1, XRD2 and XRD3 during the read.
      - the bus settles through 0.5 pF in series with about 0.07 pF, and a
        small switch keeps the middle nodes and the bus-side leakage small
 
-The stack return vrd is unchanged: the rppd divider puts it at 0.175 V at
-tt, ss_cold, ss_hot and ff_cold (operating point of the extracted core in
-reset, also at ff_cold and 85 C). During the read of the read-leak bench it
-rises to 0.186 to 0.190 V at ff_cold, because the read's charge lands on
-its 10 pF of decoupling.
+The stack return vrd comes from an rppd divider off vcm whose lower leg
+(XRRB) is 1.5 times as wide as the upper one, which puts vrd at 0.4 vcm.
+It is 0.141 V at tt and 0.140 V at ss_cold and ss_hot in reset on the
+extracted core, 35 mV under the earlier equal divider, so that the
+follower's current source keeps 0.3 V with the bus lifted by the read.
+During the read of the read-leak bench it rises to 0.156 to 0.158 V at
+ff_cold, because the read's charge lands on its 10 pF of decoupling.
 
 Drawing
 -------
@@ -106,8 +108,8 @@ All figures come from the extracted core unless a line says otherwise.
      - Value
      - Run
    * - read gain, bus above vrd over the sample held on Y, tt
-     - 2.9709 to 2.9710 for the four capacitors on both paths
-       (spread 0.003 %)
+     - 2.90872 to 2.90874 for the four capacitors on both paths
+       (spread 0.001 %), 2.77 dB under the ideal 4
      - a deck outside the project on the merged extraction, with
        sakmix_sf and 0.5 pF at its outputs, samples of plus and minus
        50 mV, gain from their difference
@@ -121,31 +123,114 @@ All figures come from the extracted core unless a line says otherwise.
      - 1.57 dB (3.34 of 4)
      - from the two lines above; the bus's share is 0.89
    * - read_leak, ff_cold, -40 C and 85 C
-     - 0.34 % and 0.42 %
+     - 0.53 % and 0.69 %
      - ``signoff sim signoff/sakmix.toml readleak --corner ff_cold``
    * - xp_capacitance
-     - 47.0 to 48.0 fF
+     - 47.0 to 48.0 fF (47.97 fF at ss_hot)
      - ``signoff run signoff/sakmix_core.toml``
    * - DRC, LVS, planted reset-gate fault
      - clean, match, caught by LVS
      - ``signoff run signoff/sakmix_core.toml``
    * - sampling_skew and control_gap, ss_cold
-     - 0.45 ps and 373 ps (0.85 mW drawn)
+     - 0.445 ps and 373 ps (0.85 mW drawn)
      - ``signoff sim signoff/sakmix.toml retime --corner ss_cold``
-   * - follower_headroom, ss_cold
-     - 0.323 V
-     - ``signoff sim signoff/sakmix.toml follower --corner ss_cold``
+   * - follower_headroom_static, ss_cold and ss_hot
+     - 0.396 V and 0.474 V
+     - ``signoff sim signoff/sakmix.toml follower --corner ss_cold`` (and
+       ss_hot), on the extracted vrd
 
 The bus's share of the stack is 0.89, where the plan's two-half stack gave
 0.97, because the stack now has a quarter of the capacitance against the
-same follower gate and bus wiring. With the middle nodes that puts the read
-at 2.58 dB under four times the sample.
+same follower gate and bus wiring. With the middle nodes that put the read
+at 2.58 dB under four times the sample with the 60 um followers, and the
+80 um followers take another 0.19 dB.
+
+Read settling
+-------------
+
+The read must settle within 2.0 ns of the rising RD edge at ss_cold, where
+adc_clk rises (the retime bench at ss_cold puts RD 1.39 ns after the falling
+BPV edge). A step read on the extracted core measures it: capacitor 0 holds
++20 mV on Y+ and -20 mV on Y-, the buses start where the opposite sample
+leaves them, RD0 rises 1.39 ns after BPV0 falls with 30 ps edges, and
+sakmix_sf drives 0.5 pF on each output. The error is taken at 2.0 ns
+against the value 11.9 ns after the edge.
+
+.. list-table:: Error of the step read at 2.0 ns
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - out_p
+     - half of out_p - out_n
+   * - RD 5 um, follower 60 um at 100 uA (earlier)
+     - ss_cold
+     - 0.71 mV
+     - 0.03 mV
+   * - same
+     - ss_hot
+     - 0.07 mV
+     - 0.54 mV (0.075 %)
+   * - RD 5 um, follower 80 um at 125 uA
+     - ss_cold
+     - 1.21 mV (0.155 %)
+     - 0.052 mV (0.0067 %)
+   * - same
+     - ss_hot
+     - 1.10 mV (0.156 %)
+     - 0.050 mV (0.0071 %)
+
+The differential output settles to within 0.02 % of out_p at both corners.
+The single-ended error does not, because vrd takes a kick of about 5 mV
+from the read and recovers through its divider and 10 pF with a time
+constant of about 20 ns. Both buses ride on vrd, so out_p and out_n carry
+the same 1.1 to 1.2 mV, which cancels in out_p - out_n.
+
+The follower was the slower pole. A rising output is driven by the current
+source alone, and at 100 uA it slewed for most of the first nanosecond. RD
+switches of 10 um (two fingers) settled the bus differentially within
+0.1 mV by 1.0 ns, but left the output error at ss_hot unchanged (1.09 mV
+differential), cut the read gain by 6.6 % and raised the bus's common mode
+by another 27 mV from their charge. The RD switches therefore stay at 5 um.
+
+.. list-table:: Follower variants on the RD 5 um extraction, ss_hot
+   :header-rows: 1
+
+   * - Follower
+     - out_p - out_n error at 2.0 ns
+     - Vsg at ss_hot
+     - read gain
+   * - 60 um, 100 uA
+     - -1.09 mV
+     - (not taken)
+     - 2.70
+   * - 60 um, 125 uA
+     - -0.29 mV
+     - 476 mV
+     - 2.70
+   * - 60 um, 150 uA
+     - -0.04 mV
+     - (not taken)
+     - 2.70
+   * - 80 um, 150 uA
+     - +0.06 mV
+     - 470 mV
+     - 2.65
+   * - 80 um, 125 uA (chosen)
+     - -0.10 mV
+     - 460 mV
+     - 2.65
+
+The 80 um follower at 125 uA settles with margin at the lowest source-gate
+voltage of those that settle. The follower stage draws 300 uA, 0.36 mW.
+The read gain in this table is taken from the same step read at ss_hot.
 
 Read-leak bench
 ---------------
 
-The bench holds -0.07 V on Y. That puts the bus at 0.020 V (-40 C) and
-0.041 V (85 C) at ff_cold, where a -0.1 V sample on the earlier two-half
+The bench holds -0.07 V on Y. With vrd at 0.4 vcm that puts the bus 1 mV
+(-40 C) and 22 mV (85 C) above vss at ff_cold. With the equal divider it
+put the bus at 0.020 V (-40 C) and 0.041 V (85 C), where a -0.1 V sample on the earlier two-half
 stack put it (0.023 V and 0.033 V, the same bench on the earlier extracted
 core). A -0.05 V sample leaves the bus at 0.073 V and 0.094 V, because the
 bus's share of the smaller stack and the charge of the read lift it.
@@ -185,11 +270,20 @@ too small, and the gate strap of a five-finger switch stopped 0.05 um short
 of the next gate pad. Single-finger switches now get a metal2 patch on both
 gate pads, and an odd finger count takes a wider gate strap.
 
+4. With vrd at 0.4 vcm and the followers at 80 um and 125 uA, the
+   extracted core gives 0.53 % and 0.69 %. The stack's gain moved by 2 %,
+   about 3 mV on the bus, so the sample stays at -0.07 V. The bus now sits
+   closer to vss than the 50 mV that the design aims at, and the row still
+   holds.
+
 Not run
 -------
 
 The conversion, alias, model and spur benches were not run with this core,
-nor any row at ss_hot or tt other than the read gain. The follower's
+so output_hold and the whole-mixer follower_headroom were not measured.
+The retime rows were run at ss_cold only. The n path is still drawn in
+columns 6 - 2k and 7 - 2k rather than as the mirror image of the p path,
+and its differential kick at the adc_clk edge was not compared. The follower's
 headroom above comes from its static bench, with the bus held at vrd's
 operating point. The retime rows were run without mismatch samples. The level of vrd in the whole-mixer run, where both stacks
 are read every slot, was not measured.

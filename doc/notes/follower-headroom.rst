@@ -3,8 +3,7 @@ Source-follower headroom
 
 Each PMOS follower sits in its own n-well tied to its source, so its output
 is the read bus plus its source-gate voltage, and its current source has
-whatever is left of the supply. With the bus at the stack return level (about
-0.175 V at ss_cold) and the supply at 1.08 V, every 10 mV of source-gate
+whatever is left of the supply. With the bus at the stack return level (about 0.14 V at ss_cold) and the supply at 1.08 V, every 10 mV of source-gate
 voltage is 10 mV of current-source headroom. In the whole-mixer run at
 ss_cold the outputs sit 35 to 40 mV above the static bench, and higher still
 at the peak of the test tone, because charge injection lifts the read bus,
@@ -13,14 +12,26 @@ and a deeper stacked read injects more.
 Design
 ------
 
-The followers are 60 um wide (l=0.13u) and run at 100 uA each, from current
-sources of 20 um at l=0.5u copied from the 50 uA bias diode. The follower
-stage draws 250 uA in all, 0.30 mW at 1.2 V.
+The followers are 80 um wide (l=0.13u) and run at 125 uA each, from current
+sources of 25 um at l=0.5u copied from the 50 uA bias diode. The follower
+stage draws 300 uA in all, 0.36 mW at 1.2 V. The stack return vrd sits at
+0.4 vcm (0.14 V), 35 mV under the earlier equal divider, and every millivolt
+of it is a millivolt of headroom.
 
-Results
--------
+With vrd at 0.14 V, ``signoff sim signoff/sakmix.toml follower --corner C
+--samples 0 -j 1`` gives vds_v of 0.396 V at ss_cold and 0.474 V at ss_hot
+(the extracted core, the schematic follower). The 60 um follower at 150 uA
+gave 0.376 V at ss_cold. The current was raised because a rising output is
+driven by the current source alone, and at 100 uA the output missed the
+0.02 % settling of the read at ss_hot (see the note on the four-segment
+read). The width was raised to give back the source-gate voltage that the
+current costs.
 
-The figures come from the schematic, through ``signoff sim
+Earlier results
+---------------
+
+The figures below are for the 60 um followers with vrd at 0.175 V. They come
+from the schematic, through ``signoff sim
 signoff/sakmix.toml follower --corner C --samples 0 -j 1`` on the netlist of
 this change. The earlier followers (40 um at 150 uA) are in brackets.
 
