@@ -23,5 +23,5 @@ Fix
 None in the generator, which draws the sizes of the present schematic. The
 planted fault that moves a figure of the model changes the transconductor's
 estimate of Cc's bottom-plate coupling instead
-(``tests/faults/gm_cpar_decimal.patch``). A change of Ch needs the generator's
+(``tests/faults/gm_cpar_unit.patch``). A change of Ch needs the generator's
 routing to follow the plate size.
