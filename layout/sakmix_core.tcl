@@ -468,19 +468,15 @@ proc draw_path {suffix} {
         via 3 $x1 [line_low vss] $x2 [line_high vss]
     }
 
-    # rotating capacitors: capacitor k of the p path in columns 2k and 2k+1, of the n path in 6-2k and 7-2k,
-    # so that each capacitor's two paths together are centred on the bank.
+    # rotating capacitors: capacitor k in columns 2k and 2k+1 of both paths, so that the n path mirrors the p path
+    # and an edge that couples into one half of a differential sample couples alike into the other.
     # Every capacitor is the same drawing moved along the bank, so its middle nodes see the same wiring.
     set bus_x {}
     set link_x [dict create]
     foreach c {0 1 2 3 4 5 6 7} {
         set left [column_left $c]
         set block [expr {$c / 2}]
-        if {$suffix eq "p"} {
-            set k $block
-        } else {
-            set k [expr {3 - $block}]
-        }
+        set k $block
         set centre_x [expr {$left + $cr_width / 2.0}]
         if {$c % 2 == 0} {
             set pair {2 1}

@@ -33,10 +33,11 @@ XS2N yn read_n int2 bpv2 rd2 rst2 vcm vrd vss sakmix_core_slice
 XS3N yn read_n int3 bpv3 rd3 rst3 vcm vrd vss sakmix_core_slice
 
 * stack return
-* the stack returns to about 0.15 V rather than vss, so that a -0.2 V sample never lifts an off switch's Vgs above zero
-* the lower leg is 1.5 times as wide, which puts vrd at 0.4 vcm (0.14 V) and leaves the follower's current source 35 mV more
+* the stack returns above vss, so that a large negative sample lifts no off switch's Vgs far above zero
+* the lower leg is 1.65 times as wide, which puts vrd at 0.377 vcm (0.132 V): the charge injected into the
+* stacked samples lifts the buses 60 to 80 mV above it in operation, and the followers need the room
 XRRT vcm vrd vss rppd w=1u l=20u b=0
-XRRB vrd vss vss rppd w=1.5u l=20u b=0
+XRRB vrd vss vss rppd w=1.65u l=20u b=0
 XCRD1 vrd vss cap_cmim w=57.7u l=57.7u
 XCRD2 vrd vss cap_cmim w=57.7u l=57.7u
 

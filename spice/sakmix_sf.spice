@@ -14,10 +14,10 @@ XPCP out_p nb vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 ad=5.375p as=5.375p pd=31.3
 XPCN out_n nb vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 ad=5.375p as=5.375p pd=31.33u ps=31.33u
 
 * followers, each in its own n-well tied to its source
-* 80u at 125 uA keeps Vsg near 0.54 V at ss_cold; a wider follower loads the read bus with its gate-drain overlap,
-* about 0.4 fF per um, and 80u against 60u costs 2 % of the read gain
-XPFP vss read_p out_p out_p sg13_lv_pmos w=80u l=0.13u ng=16 ad=16.667p as=16.667p pd=96.67u ps=96.67u
-XPFN vss read_n out_n out_n sg13_lv_pmos w=80u l=0.13u ng=16 ad=16.667p as=16.667p pd=96.67u ps=96.67u
+* 100u at 125 uA keeps Vsg near 0.53 V at ss_cold; a wider follower loads the read bus with its gate-drain overlap,
+* about 0.4 fF per um, and 100u against 60u costs about 3 % of the read gain
+XPFP vss read_p out_p out_p sg13_lv_pmos w=100u l=0.13u ng=20 ad=20.833p as=20.833p pd=120.83u ps=120.83u
+XPFN vss read_n out_n out_n sg13_lv_pmos w=100u l=0.13u ng=20 ad=20.833p as=20.833p pd=120.83u ps=120.83u
 CWOP out_p vss 20f
 CWON out_n vss 20f
 .ends sakmix_sf
