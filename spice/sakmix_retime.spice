@@ -47,6 +47,14 @@ XMN2 y m vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.
 XMP2 y m vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
 .ends sakmix_retime_dly
 
+* delay of two inverters of 0.3 um length, which gives the read more time before adc_clk
+.subckt sakmix_retime_adc_dly a y vdd vss
+XMN1 m a vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMP1 m a vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMN2 y m vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMP2 y m vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+.ends sakmix_retime_adc_dly
+
 * y = not (a1 and a2 or b)
 .subckt sakmix_retime_aoi21 a1 a2 b y vdd vss wn=0.6u wp=1.2u
 XMNA1 y a1 n1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.3u*wn} as={0.3u*wn} pd={wn+0.6u} ps={wn+0.6u}
@@ -160,5 +168,8 @@ Xlatch_fb en_l_n en_l vdd vss sakmix_retime_inv wn=0.3u wp=0.6u
 Xlatch_hold en_l en_l1 ck cb vdd vss sakmix_retime_tg
 Xadc_gate cb en_l_n adc_a vdd vss sakmix_retime_nor2 wn=0.5u wp=2u
 Xadc_pre adc_a adc_b vdd vss sakmix_retime_inv wn=0.5u wp=1u
-Xadc_out adc_b adc_clk vdd vss sakmix_retime_inv wn=1u wp=2u
+* the stacked read and the followers settle with about 0.27 ns at ss_hot, so adc_clk waits
+* a little longer than the clock edge; RD still falls well after it
+Xadc_dly adc_b adc_c vdd vss sakmix_retime_adc_dly
+Xadc_out adc_c adc_clk vdd vss sakmix_retime_inv wn=1u wp=2u
 .ends sakmix_retime
