@@ -21,14 +21,18 @@ Operation
 
 The transconductor is a cascoded complementary inverter. Its NMOS gate is
 self-biased from the output X through Rf, and the PMOS carries a current
-mirrored from ibias. A 50 ohm rppd shunt terminates the RF port, and X is
-AC-coupled through Cc (0.86 pF) to X', which the LO switches steer to Y+ and
-Y- on alternate LO half-cycles. Each path holds Ch = 16 pF and one of four
-rotating capacitors Cr = 8 pF. A Cr is two 4 pF halves that integrate in
-parallel with their bottom plates at vcm, and are read in series on top of a
-quiet return level near 0.18 V, which doubles the sampled voltage. The read
-bus drives a PMOS source follower in its own n-well. The IIR corner of Ch and
-Cr is fout Cr / (2 pi (Ch + Cr)) = 15.9 MHz.
+mirrored from ibias. It runs at 2.5 mA. A 50 ohm rppd shunt terminates the
+RF port, and X is AC-coupled through Cc (0.52 pF) to X', which the LO switches
+steer to Y+ and Y- on alternate LO half-cycles. Each path holds Ch = 16 pF and
+one of four rotating capacitors Cr = 8 pF. A Cr is four 2 pF segments that
+integrate in parallel with their bottom plates at vcm, and are read as a stack
+of four on top of a quiet return level of 0.377 vcm (0.132 V), so the bus sees
+four times the sampled voltage, less the share that the middle nodes and the
+bus take (a read gain of 2.91 at tt on the extracted core). The read bus
+drives a PMOS source follower in its own n-well. The IIR corner of Ch and Cr
+is fout Cr / (2 pi (Ch + Cr)) = 15.9 MHz. The plan's 1.4 Cr would put it near
+20 MHz, but Ch stays at 2 Cr because the leak per LO cycle still exceeds its
+budget at two corners, and a smaller Ch would raise it by a quarter.
 
 The capacitance at X and X' carries charge from one path to the other at
 every LO crossing. That leak tapers the N-cycle window and sets the alias
@@ -38,7 +42,9 @@ the LO switch's resistance form a pole on the RF current near 4 to 6 GHz.
 
 The LO buffer makes two overlapping phases and AC-couples them onto the switch
 gates at a level set by a diode-connected minimum-length device, so that the
-level tracks the switch threshold. A TSPC divider derives the sequencer clock
+level tracks the switch threshold. The overlap is released through a partly
+resistive delay, which stretches less at the slow corners than an inverter
+delay does (about 19.5 ps at tt and 27 to 31 ps at ss_cold and ss_hot). A TSPC divider derives the sequencer clock
 from the LO (fLO/4). The sequencer names the next capacitor one clock cycle
 ahead, and the retiming block registers it and makes the INT, BPV, RD and RST
 controls of each capacitor and adc_clk, so every window is exactly N LO
@@ -73,9 +79,9 @@ In reset every INT and RD switch is off and every RST and BPV switch is on.
 The first 16 output samples after reset are settling.
 
 The RF input is terminated by the rppd shunt in parallel with the
-transconductor's gates. Its return loss at 2.4 GHz is 4.3 to 4.7 dB over the
-corners (S11 of -4.35 to -4.68 dB, ``benches/gm.sp`` in the ``signoff run`` of
-commit a43ffa5, schematic). The port voltage is 0.34 to 0.38 of the source EMF
+transconductor's gates. Its return loss is held by the rows return_loss_high
+(2.4 GHz) and return_loss_low (1.2 GHz), at least 10 dB at every corner
+(``benches/gm.sp``, schematic; the Performance section gives the figures). The port voltage is 0.34 to 0.38 of the source EMF
 at 2.4 GHz and 0.41 to 0.45 at 1.2 GHz over the corners (AC runs of the model
 bench in the CI run of commit 51a6f57, schematic).
 
@@ -277,10 +283,14 @@ Layout of the sampler core
 The core is drawn by ``layout/sakmix_core.tcl`` from the sizes of
 ``spice/sakmix_core.spice`` (``make layout``). The P and N paths are mirrored
 about the centre row, which carries X' between the two LO switches, the
-stack-return divider and its decoupling. Each path holds its eight Cr halves
-in a 2 by 4 common-centroid pattern, with Ch at the ends of the lower row and
-the vcm decoupling at the ends of the upper row, so that every half has a MIM
-neighbour at the same spacing. The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its
+stack-return divider and its decoupling. Each path holds its sixteen Cr
+segments in two rows of eight, capacitor k in columns 2k and 2k + 1 of both
+rows and of both paths, with Ch at the ends of the lower row and the vcm
+decoupling at the ends of the upper row, so that every segment has a MIM
+neighbour at the same spacing. Every capacitor is the same drawing moved
+along the bank, so its three middle nodes see the same wiring, and the
+links of the two heavier middle nodes cross the bus zone within one column
+(``doc/notes/core-four-segment-read.rst``). The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its
 schematic in LVS, and its X' carries at most 48.0 fF with the LO switches off
 (``signoff run`` of ``signoff/sakmix_core.toml`` in the same CI run, SIGNOFF
 PASS, core_xp worst at ss_hot). ``doc/layout_png.py`` draws the

@@ -230,3 +230,142 @@ unless a ``signoff sim`` run is named.
      - minor
      - Mismatch samples on the skew; the return loss is in the datasheet.
      - rows sampling_skew_mismatch, control_gap_mismatch and lo_overlap_mismatch on 20 fixed-seed samples at tt, beside the nominal rows at every corner. signoff sim of benches/retime.sp with 20 samples: skew 0.90 to 4.70 ps, met on the schematic but within 0.3 ps of the budget; of benches/lo.sp: smallest overlap 17.1 ps. Return loss at 2.4 GHz (benches/gm.sp) is -4.39 to -4.68 dB over the corners, stated in the datasheet. signoff run of commit a43ffa5, with the retime bench driving the extracted core: skew at most 3.96 ps, non-overlap at least 195 ps and LO overlap at least 19.8 ps over the 20 samples, met.
+
+Review of the drawn core and the model
+--------------------------------------
+
+A clean clone of the design with the drawn core was run through its whole CI
+with an empty HOME, the conversion deck was run again with the tone below the
+LO and with two tones, and one fresh reviewer read the netlists, benches and
+waveforms of that run. Figures in the last column name their run. Runs marked
+"signoff sim" were made on the revised design with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 23
+     - On a fresh machine ``make test`` failed, because the datasheet's plot
+       scripts import matplotlib and CI did not install it.
+     - serious
+     - ``.ci/run`` installs python3-matplotlib with the other Debian packages
+       and stops with a clear message where one of them is missing.
+     - ``.ci/run`` on a fresh clone with an empty HOME, on a machine without
+       matplotlib before the run: the tests pass.
+   * - 24
+     - follower_headroom read a static bench with the bus at its rest level.
+       In the whole-mixer run at ss_cold the outputs sat 35 to 40 mV higher,
+       so the current source had 0.247 V at the peak of the test tone.
+     - serious
+     - The row reads the whole-mixer run at the highest output sampled in
+       each range. The followers are 100 um at 125 uA, and the stack return
+       is 0.377 vcm, which gives back the room that the four-segment read's
+       injection takes (``doc/notes/follower-headroom.rst``).
+     - row follower_headroom from the conversion bench at every corner. signoff sim at ss_cold: 0.247 V on the earlier design, 0.273 V with the first followers of the revision, 0.307 V on the final one, met.
+   * - 25
+     - The tone at fLO - fout + fout/32 was rejected by only 24.3 dB on
+       transistors in the high range at ff_cold, and no row held the alias
+       below the LO.
+     - serious
+     - The revision below. Rows alias_below_high_transistors and
+       alias_below_low_transistors, and the model's alias below the LO
+       against the transistors'.
+     - alias bench at ff_cold, ``make alias`` at all four corners. signoff sim at ff_cold before the last changes to the core and followers: 25.79 dB (high range) and 28.09 dB (low range), met. The model's alias below the LO misses its 1 dB agreement (signoff/pending).
+   * - 26
+     - A transistor two-tone run gave an in-band IIP3 of -8.4 dBm in the high
+       range at tt, where the model gave -5.7 dBm.
+     - serious
+     - Not made yet. The model carries no compression of the followers or
+       the LO switches.
+     - listed in signoff/pending (iip3-transistors).
+   * - 27
+     - The estimated wire load at X was 10 fF, where the drawn core's switch
+       straps couple about 0.16 fF per um of cascode drain.
+     - serious
+     - X carries 40 fF, from that rate and the 250 um of the narrower
+       transconductor's NMOS cascode, until the transconductor is drawn.
+     - rows cp_total and leak_lambda at every corner (signoff/pending).
+   * - 28
+     - read_leak started its window a quarter slot after RD rose and covered
+       2.43 of the 3.1 ns that a sample sits on the bus.
+     - minor
+     - The window opens when the bus has settled, judged on its slope over
+       one LO period, and closes as RD starts to fall. The loss is taken on
+       the bus above vrd.
+     - row read_leak at ff_cold, -40 and 85 C, with tests of the window. signoff sim on the final core: 0.59 % and 0.78 %, met.
+   * - 29
+     - Ch is 2.0 Cr, which puts the IIR corner at 15.9 MHz instead of near
+       20 MHz, about 0.4 dB of droop at the test tone.
+     - minor
+     - The datasheet states the corner. Ch stays at 16 pF: the leak per
+       cycle is still above 2.7 % at ss_cold and ff_cold, and a Ch of 1.4 Cr
+       would raise it by a quarter.
+     - datasheet, Operation.
+   * - 30
+     - The input return loss was 4.4 to 4.7 dB at 2.4 GHz, from about 2 pF
+       of gate capacitance beside the 50 ohm shunt.
+     - serious
+     - The transconductor runs at 2.5 mA with 250 um and 280 um input
+       devices, 0.55 of its former Gm (``doc/notes/gm-narrow.rst``).
+     - rows return_loss_high and return_loss_low at every corner. signoff sim of the gm bench: 10.07 to 10.50 dB at 2.4 GHz and 14.97 to 15.89 dB at 1.2 GHz, met.
+
+Review of the revision
+----------------------
+
+One fresh reviewer worked the revision's cases by reading the
+netlists of the design with the drawn core, its extraction and its sign-off
+figures, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 31
+     - Middle node j of a stack must charge its parasitics to j times the
+       sample, so the loss of a four-segment read grows with the square of
+       the depth, 1.6 to 2.0 dB and not 0.5 dB.
+     - serious
+     - The read loss was budgeted at 1.8 dB and the transconductor sized at
+       0.55 of its former Gm. The model reads each capacitor with its own
+       gain and bus memory, measured on the extracted core at the bench's
+       corner.
+     - conversion and agreement rows at every corner. Read gain 2.91 at tt (2.77 dB under 4, with the bus and followers; ``doc/notes/core-four-segment-read.rst``). signoff sim at ss_hot: 22.1 dB of gain, 0.28 and 0.56 dB of agreement, met.
+   * - 32
+     - With 0.5 pF of stacked capacitance, off-switch leakage on a bus below
+       vss at ff and 85 C loses 1.6 to 1.9 % of a sample.
+     - serious
+     - The bus-side read switches are 5 um, one finger each, and the
+       read-leak sample puts the bus where the earlier design's bench put it.
+     - row read_leak, as case 28.
+   * - 33
+     - The revision kept every voltage from the read bus on, and with it the
+       follower's lost headroom, while more segments inject more charge.
+     - serious
+     - As case 24.
+     - row follower_headroom, as case 24.
+   * - 34
+     - Halving the transconductor leaves the LO overlap's share of Cp, so the
+       alias below the LO stays under 25 dB at ss_cold.
+     - serious
+     - The LO overlap was shortened first: 27 to 31 ps at the slow corners
+       instead of 37 to 45 ps, with its mismatch row held at 11.8 ps
+       (``doc/notes/lo-overlap-slow-corners.rst``).
+     - row leak_lambda at every corner. signoff sim of the leak bench: 2.58 % (tt), 2.62 % (ss_hot), 2.95 % (ss_cold) and 3.13 % (ff_cold) against 2.7 %, from 3.7 to 4.3 %; three attempts are recorded and the row stands in signoff/pending.
+   * - 35
+     - The third middle node weighs nine times the earlier middle node in the
+       read, and a spread of its capacitance between the capacitors of one
+       path makes a gain pattern of four.
+     - minor
+     - Every capacitor is the same drawing moved along the bank, and the
+       spur bench reads each capacitor's gain from its own extraction.
+     - row rotation_spur, 10 mismatch samples. Read gains of the four capacitors within 0.001 % of each other at tt.

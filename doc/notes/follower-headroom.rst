@@ -12,11 +12,14 @@ and a deeper stacked read injects more.
 Design
 ------
 
-The followers are 80 um wide (l=0.13u) and run at 125 uA each, from current
+The followers are 100 um wide (l=0.13u) and run at 125 uA each, from current
 sources of 25 um at l=0.5u copied from the 50 uA bias diode. The follower
 stage draws 300 uA in all, 0.36 mW at 1.2 V. The stack return vrd sits at
-0.4 vcm (0.14 V), 35 mV under the earlier equal divider, and every millivolt
-of it is a millivolt of headroom.
+0.377 vcm (0.132 V), 43 mV under the earlier equal divider, and every
+millivolt of it is a millivolt of headroom. The row follower_headroom reads
+the whole-mixer run, at the highest output sampled in each range.
+
+The 80 um version below gave the figures of the next paragraph.
 
 With vrd at 0.14 V, ``signoff sim signoff/sakmix.toml follower --corner C
 --samples 0 -j 1`` gives vds_v of 0.396 V at ss_cold and 0.474 V at ss_hot
@@ -26,6 +29,36 @@ driven by the current source alone, and at 100 uA the output missed the
 0.02 % settling of the read at ss_hot (see the note on the four-segment
 read). The width was raised to give back the source-gate voltage that the
 current costs.
+
+Whole-mixer runs
+----------------
+
+``signoff sim signoff/sakmix.toml conversion --corner C`` on the revised
+design with the extracted core gave the current source's Vds at the highest
+output sampled in either range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Followers and stack return
+     - ss_cold
+     - ss_hot
+   * - 60 um at 100 uA, vrd 0.175 V
+     - 0.273 V
+     - 0.349 V
+   * - 80 um at 125 uA, vrd 0.140 V
+     - 0.293 V
+     - 0.370 V
+   * - 100 um at 125 uA, vrd 0.132 V, n path mirrored on the p path
+     - 0.307 V
+     - 0.388 V
+
+In operation the buses sit 60 to 80 mV above vrd at ss_cold, from the
+charge that the BPV and RD switches inject into the four stacked segments
+and from the test tone's peak, so the static bench, which holds the bus at
+vrd, reads about 90 mV high. A lower vrd is bounded by read_leak at ff_cold
+and 85 C (0.78 % of the 1 % with vrd at 0.132 V), and a wider follower by
+its load on the read bus.
 
 Earlier results
 ---------------

@@ -1,10 +1,10 @@
 # sakmix
 
-sakmix is a two-range charge-sampling downconversion mixer for the receive path of a software-defined radio, in IHP SG13G2 with sg13_lv devices at 1.2 V. A cascoded inverter transconductor turns the RF port voltage into a current, which LO+ and LO- switches steer into two pseudo-differential sampling paths. Each path integrates on a history capacitor Ch and on one of four rotating capacitors Cr for N LO cycles, so the output rate is 300 MS/s from both a 2.4 GHz LO (N = 8) and a 1.2 GHz LO (N = 4). Integrating N cycles is a moving average that cancels the 1/fLO loss of charge sampling, so gain and the Ch/Cr IIR corner are the same in both ranges. Each Cr is two halves that integrate in parallel and are read stacked in series, which doubles the sampled voltage. PMOS source followers drive the ADC.
+sakmix is a two-range charge-sampling downconversion mixer for the receive path of a software-defined radio, in IHP SG13G2 with sg13_lv devices at 1.2 V. A cascoded inverter transconductor turns the RF port voltage into a current, which LO+ and LO- switches steer into two pseudo-differential sampling paths. Each path integrates on a history capacitor Ch and on one of four rotating capacitors Cr for N LO cycles, so the output rate is 300 MS/s from both a 2.4 GHz LO (N = 8) and a 1.2 GHz LO (N = 4). Integrating N cycles is a moving average that cancels the 1/fLO loss of charge sampling, so gain and the Ch/Cr IIR corner are the same in both ranges. Each Cr is four 2 pF segments that integrate in parallel and are read stacked in series, which multiplies the sampled voltage by four, less what the middle nodes and the bus take. PMOS source followers drive the ADC.
 
 ```
  rf_in --+--||-- sakmix_gm --||Cc-- X' --[LO+]-- Y+ --+-- Ch+
-         |                          |                 +--[INT k]-- Cr+k (two halves, x4) --[RD k, stacked]-- read+ -- sakmix_sf -- out_p
+         |                          |                 +--[INT k]-- Cr+k (four segments, x4) --[RD k, stacked]-- read+ -- sakmix_sf -- out_p
        rppd 50                      +--[LO-]-- Y- -- (mirror image) ------------------------------------------ read- -- sakmix_sf -- out_n
  lo_in -- sakmix_lobuf --+-- LO+/LO- (AC-coupled, 0.75 V DC)
                          +-- sakmix_div4 (TSPC) -- clk -- sakmix_seq (SystemVerilog) -- phase[3:0] -- sakmix_retime -- INT, BPV, RD, RST, adc_clk
