@@ -105,7 +105,7 @@ sample within that time of the edge it receives.
 Performance
 -----------
 
-The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit 51a6f57, which ended in SIGNOFF OPEN with every failure
+The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit c0c0137, which ended in SIGNOFF OPEN with every failure
 listed in ``signoff/pending``, and ``doc/performance.py`` writes it from that
 run's values. Min and Max span the four corners, or the mismatch samples where
 a row has them, and tt is the value at the typical corner (the worst one where a
@@ -125,40 +125,50 @@ the largest share.
 
 The same run gave, at each corner:
 
-======================  ==========  ==========  ==========  ==========
-Figure                  tt          ss_cold     ss_hot      ff_cold
-======================  ==========  ==========  ==========  ==========
-Gain, 2.4 GHz           24.06 dB    22.16 dB    20.66 dB    26.12 dB
-Gain, 2.4 GHz, model    24.63 dB    22.54 dB    21.14 dB    26.62 dB
-Gain, 1.2 GHz           25.33 dB    24.02 dB    22.59 dB    27.42 dB
-Gain, 1.2 GHz, model    25.91 dB    24.95 dB    23.42 dB    27.99 dB
-Alias, 2.4 GHz                                              25.63 dB
-Alias, 2.4 GHz, model   26.95 dB    25.99 dB    26.60 dB    26.51 dB
-Alias, 1.2 GHz                                              27.02 dB
-Alias, 1.2 GHz, model   29.95 dB    29.95 dB    30.29 dB    29.76 dB
-IIP3, 2.4 GHz, model    -5.71 dBm   -5.86 dBm   -5.58 dBm   -5.65 dBm
-IIP3, 1.2 GHz, model    -11.96 dBm  -12.55 dBm  -11.91 dBm  -12.17 dBm
-======================  ==========  ==========  ==========  ==========
+=============================  ==========  ==========  ==========  ==========
+Figure                         tt          ss_cold     ss_hot      ff_cold
+=============================  ==========  ==========  ==========  ==========
+Gain, 2.4 GHz                  24.71 dB    23.24 dB    22.11 dB    26.14 dB
+Gain, 2.4 GHz, model           24.90 dB    23.53 dB    22.38 dB    26.27 dB
+Gain, 1.2 GHz                  25.47 dB    24.46 dB    23.18 dB    27.03 dB
+Gain, 1.2 GHz, model           25.69 dB    25.12 dB    23.74 dB    27.21 dB
+Alias above the LO, 2.4 GHz                                         26.85 dB
+Alias above, 2.4 GHz, model    28.57 dB    27.70 dB    28.32 dB    27.87 dB
+Alias below the LO, 2.4 GHz                                         26.11 dB
+Alias below, 2.4 GHz, model    25.68 dB    24.64 dB    25.26 dB    25.01 dB
+Alias above the LO, 1.2 GHz                                         27.83 dB
+Alias above, 1.2 GHz, model    30.96 dB    30.98 dB    31.24 dB    30.53 dB
+Alias below the LO, 1.2 GHz                                         27.86 dB
+Alias below, 1.2 GHz, model    25.74 dB    25.66 dB    25.91 dB    25.34 dB
+IIP3, 2.4 GHz, model           -5.58 dBm   -5.94 dBm   -5.58 dBm   -5.65 dBm
+IIP3, 1.2 GHz, model           -11.57 dBm  -12.02 dBm  -11.26 dBm  -11.88 dBm
+=============================  ==========  ==========  ==========  ==========
 
 Rows without "model" come from transistors with the core extracted. The model
-lies 0.38 to 0.93 dB above the transistors in gain (the worst in the low range
-at ss_cold), within the 1 dB of the agreement rows. Its high-range alias lies
-0.88 dB above the transistors' at ff_cold, but its low-range alias 2.75 dB
-above, which misses the project's 1 dB row and stands in ``signoff/pending``
-(``doc/notes/model-sampling-instant.rst``). ``make alias`` (commit a5f9cab,
-transistors with the core extracted) gave the alias at every corner: 25.65 to 27.24 dB in the high range
-and 27.02 to 29.75 dB in the low range. The model's 1 dB compression lies at
+lies 0.13 to 0.66 dB above the transistors in gain (the worst in the low range
+at ss_cold), within the 1 dB of the agreement rows. Where the transistors
+hold the aliases above and below the LO within 0.75 dB of each other, the
+model splits them, by 2.9 dB in the high range and 5.2 dB in the low range,
+so its alias agreement misses the project's 1 dB rows (1.02 and 1.10 dB high,
+2.70 and 2.51 dB low) and stands in ``signoff/pending``
+(``doc/notes/model-sampling-instant.rst``). The specification's alias row is
+held above the LO, where the model lies above the transistors. ``make alias``
+has not been run on the revised design; its record (commit a5f9cab, the
+earlier two-half design) gave 25.65 to 27.24 dB in the high range and 27.02
+to 29.75 dB in the low range above the LO. The model's 1 dB compression lay at
 -19.1 to -19.4 dBm a tone in the high range and -25.6 to -26.3 dBm in the low
-range (``make model-iip3``, commit 85725c6).
+range on the earlier design (``make model-iip3``, commit 85725c6).
 
-The analog blocks draw 9.87 mW at tt in the high range and the sequencer
-0.47 mW (the flow's report at the typical library), 10.34 mW in all against
-the 15 mW of the specification. The rotation spur is at most -83.1 dBc over
-the 10 mismatch samples. Under 20 fixed-seed mismatch samples at tt the
-sampling skew stays within 4.18 ps, the non-overlap of any two controls of one
-capacitor at least 194.8 ps and the LO overlap at least 19.7 ps. The gain step
-misses the 1 dB stretch goal, and Cp, Rp and the charge lost per LO cycle miss
-the budgets of the plan, as listed in ``signoff/pending``.
+The analog blocks draw 8.20 mW at tt in the high range and the sequencer
+0.47 mW (the flow's report at the typical library), 8.67 mW in all against
+the 15 mW of the specification. The rotation spur is at most -58.4 dBc over
+the 10 mismatch samples, where each capacitor reads with its own extracted
+gain. Under 20 fixed-seed mismatch samples at tt the sampling skew stays
+within 4.14 ps, the non-overlap of any two controls of one capacitor at least
+194.1 ps and the LO overlap at least 12.05 ps. The gain step misses the 1 dB
+stretch goal at ss_cold (1.22 dB). Cp, Rp and the charge lost per LO cycle
+miss the budgets of the plan, and the output hold misses its 100 ps at
+ss_cold (44.9 ps), as listed in ``signoff/pending``.
 
 The differential output offset, from 20 samples of a whole-mixer bench at tt,
 was -4.3 to +5.4 mV against a limit of 18 mV (``signoff sim
@@ -183,8 +193,10 @@ itself.
 Each bench that runs the model makes its parameters at its own corner from
 block simulations (``benches/params.py``): the fit above, Rp and Cp at X' with
 the core attached (Cp from the decay of a held difference per LO cycle, which
-counts the LO overlap), Ch, each Cr and the read bus from the extracted core,
-ron from a sweep of the LO switch, and the follower's gain.
+counts the LO overlap), Ch and each Cr from the extracted core, each
+capacitor's read gain and the share of the bus's last level that its read
+keeps, from stacked-read transients of the extracted core with the followers
+attached, ron from a sweep of the LO switch, and the follower's gain.
 
 In-band IIP3 takes two tones at bins 8 and 9 of a 256-sample output record
 (fLO + 9.4 MHz and fLO + 10.5 MHz), whose third-order products fall at bins 7
@@ -214,18 +226,19 @@ Curves
 .. image:: gain_lo.png
 
 Gain against LO frequency in both ranges, from the model with the parameters
-that the model bench made at tt. They are the parameters of the model bench at tt in the same CI run of
-commit 51a6f57.
+that the model bench made at tt in the CI run of commit 51a6f57, on the
+earlier two-half design. The four model plots have not been redrawn for the
+revised design.
 
 .. image:: alias_offset.png
 
 Gain across the output band, and the rejection of each alias at fLO plus and
 minus multiples of fout, from the same parameters. The alias one output rate
-below the LO (fLO - fout + fout/32) is the weakest: ``make model-alias``
-(commit 85725c6) puts it 22.7 to 24.0 dB below the wanted tone in the high
-range and 24.4 to 24.8 dB in the low range over the corners. The
-specification's row holds the alias above the LO, and no row covers the one
-below it.
+below the LO (fLO - fout + fout/32) is the weakest in the model: ``make
+model-alias`` (commit 85725c6, earlier design) put it 22.7 to 24.0 dB below
+the wanted tone in the high range and 24.4 to 24.8 dB in the low range over
+the corners. Project rows now hold it on transistors (26.11 and 27.86 dB at
+ff_cold in the run above).
 
 .. image:: iip3.png
 
@@ -244,7 +257,8 @@ The differential output sampled at the rising edges of adc_clk, at tt, with a
 tone 1/32 of the output rate above the LO at the RF port, on transistors with
 the core extracted. The shaded record is the one the gain is fitted over.
 ``doc/plots.py`` draws it from the waveforms of the conversion bench.
-The waveforms come from the conversion bench at tt in the same CI run.
+The waveforms come from the conversion bench at tt in the CI run of commit
+51a6f57, on the earlier two-half design.
 
 Sequencer
 ---------
@@ -290,7 +304,7 @@ decoupling at the ends of the upper row, so that every segment has a MIM
 neighbour at the same spacing. Every capacitor is the same drawing moved
 along the bank, so its three middle nodes see the same wiring, and the
 links of the two heavier middle nodes cross the bus zone within one column
-(``doc/notes/core-four-segment-read.rst``). The core covers 0.183 mm2, passes the kit's KLayout DRC and matches its
+(``doc/notes/core-four-segment-read.rst``). The core covers 0.226 mm2, passes the kit's KLayout DRC and matches its
 schematic in LVS, and its X' carries at most 48.0 fF with the LO switches off
 (``signoff run`` of ``signoff/sakmix_core.toml`` in the same CI run, SIGNOFF
 PASS, core_xp worst at ss_hot). ``doc/layout_png.py`` draws the

@@ -23,7 +23,9 @@ SOURCES = {
     "startup": "transistors, schematic",
 }
 FIGURES = {"conversion.agree_high_db": "model and transistors", "conversion.agree_low_db": "model and transistors",
-           "alias.alias_error_high_db": "model and transistors", "alias.alias_error_low_db": "model and transistors"}
+           "alias.alias_error_high_db": "model and transistors", "alias.alias_error_low_db": "model and transistors",
+           "alias.alias_below_error_high_db": "model and transistors",
+           "alias.alias_below_error_low_db": "model and transistors"}
 
 
 class TableError(Exception):
