@@ -28,7 +28,9 @@ one of four rotating capacitors Cr = 8 pF. A Cr is four 2 pF segments that
 integrate in parallel with their bottom plates at vcm, and are read as a stack
 of four on top of a quiet return level of 0.377 vcm (0.132 V), so the bus sees
 four times the sampled voltage, less the share that the middle nodes and the
-bus take (a read gain of 2.91 at tt on the extracted core). The read bus
+bus take (a read gain of 2.91 at tt on the extracted core, from a stacked-read
+transient of the core with the followers, recorded in
+``doc/notes/core-four-segment-read.rst``). The read bus
 drives a PMOS source follower in its own n-well. The IIR corner of Ch and Cr
 is fout Cr / (2 pi (Ch + Cr)) = 15.9 MHz. The plan's 1.4 Cr would put it near
 20 MHz, but Ch stays at 2 Cr because the leak per LO cycle still exceeds its
@@ -44,7 +46,9 @@ The LO buffer makes two overlapping phases and AC-couples them onto the switch
 gates at a level set by a diode-connected minimum-length device, so that the
 level tracks the switch threshold. The overlap is released through a partly
 resistive delay, which stretches less at the slow corners than an inverter
-delay does (about 19.5 ps at tt and 27 to 31 ps at ss_cold and ss_hot). A TSPC divider derives the sequencer clock
+delay does (19.4 ps at tt and 27.1 to 31.3 ps at ss_cold and ss_hot, lo bench
+in the CI run of commit c0c0137, schematic buffer with the extracted core as
+its load). A TSPC divider derives the sequencer clock
 from the LO (fLO/4). The sequencer names the next capacitor one clock cycle
 ahead, and the retiming block registers it and makes the INT, BPV, RD and RST
 controls of each capacitor and adc_clk, so every window is exactly N LO
