@@ -38,7 +38,7 @@ build/layout/sakmix_core_merged.spice: build/layout/sakmix_core.gds layout/finge
 
 # alias rejection on transistors at every corner, recorded in doc/records/alias.txt
 alias: cosim layout
-	sh benches/record.sh alias alias $(CORNERS)
+	CONFIG=benches/sweeps.toml sh benches/record.sh alias alias $(CORNERS)
 
 # the model's full two-tone and alias sweeps at every corner, recorded in doc/records
 model-iip3: layout

@@ -105,12 +105,32 @@ def measure(run, path, vdd):
     return gainfit.conversion_gain(released(path), rf_frequency(run), vdd, SETTLE, RECORD)
 
 
+class UsageError(ValueError):
+    pass
+
+
+def plan(arguments, corner):
+    """The runs of one corner and whether the wanted-tone figures are printed: no argument runs the wanted tones,
+    'alias' the wanted and alias tones with the alias figures alone, and '--alias-at CORNER,...' the wanted tones
+    everywhere and the alias tones as well at the corners it names."""
+    if arguments == []:
+        return list(RANGES), True
+    if arguments == ["alias"]:
+        return list(RUNS), False
+    if len(arguments) == 2 and arguments[0] == "--alias-at" and all(arguments[1].split(",")):
+        if corner is None:
+            raise UsageError("--alias-at needs SIGNOFF_CORNER; run this bench through signoff")
+        return (list(RUNS) if corner in arguments[1].split(",") else list(RANGES)), True
+    raise UsageError(f"usage: conversion.py [alias | --alias-at CORNER[,CORNER...]], not {' '.join(arguments)}")
+
+
 def main(arguments):
-    """Runs the wanted tones of both ranges, and with 'alias' their alias tones as well, beside the model."""
-    if arguments not in ([], ["alias"]):
-        print(f"conversion: usage: conversion.py [alias], not {' '.join(arguments)}", file=sys.stderr)
+    """Runs the wanted tones of both ranges, and where plan() says so their alias tones as well, beside the model."""
+    try:
+        runs, wanted = plan(arguments, os.environ.get("SIGNOFF_CORNER"))
+    except UsageError as error:
+        print(f"conversion: {error}", file=sys.stderr)
         return 2
-    runs = list(RUNS) if arguments else list(RANGES)
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -124,7 +144,7 @@ def main(arguments):
             gains[run], phasor = measure(run, path, vdd)
             print(f"gain_{run}_db = {gains[run]:.4f}")
             print(f"out_{run}_mv = {abs(phasor) * 1e3:.4f}")
-        if arguments:
+        if "alias_high" in files:
             for side, run, folds in (("alias", "alias", 1), ("alias_below", "below", -1)):
                 rejections = model_figures.model_aliases(folder, parameters, folds=folds)
                 for name in RANGES:
@@ -132,6 +152,7 @@ def main(arguments):
                     print(f"{side}_{name}_db = {transistors:.4f}")
                     print(f"model_{side}_{name}_db = {rejections[name]:.4f}")
                     print(f"{side}_error_{name}_db = {abs(rejections[name] - transistors):.4f}")
+        if not wanted:
             return 0
         print(f"gain_step_db = {gainfit.step_db(gains['high'], gains['low']):.4f}")
         for name in RANGES:

@@ -15,7 +15,7 @@ CONFIGS = [ROOT / "signoff" / "sakmix.limits.toml", ROOT / "signoff" / "sakmix.t
 # where each bench's figures come from
 SOURCES = {
     "model": "model", "spur": "model", "model_check": "model", "seq_bench": "RTL", "flow": "routed sequencer",
-    "conversion": "transistors, extracted core", "alias": "transistors, extracted core",
+    "conversion": "transistors, extracted core",
     "power": "transistors, extracted core", "leak": "transistors, extracted core", "lo": "transistors, extracted core",
     "retime": "transistors, extracted core", "switch": "transistors, extracted core",
     "readleak": "transistors, extracted core", "follower": "transistors, extracted core",
@@ -23,9 +23,9 @@ SOURCES = {
     "startup": "transistors, schematic",
 }
 FIGURES = {"conversion.agree_high_db": "model and transistors", "conversion.agree_low_db": "model and transistors",
-           "alias.alias_error_high_db": "model and transistors", "alias.alias_error_low_db": "model and transistors",
-           "alias.alias_below_error_high_db": "model and transistors",
-           "alias.alias_below_error_low_db": "model and transistors"}
+           "conversion.alias_error_high_db": "model and transistors", "conversion.alias_error_low_db": "model and transistors",
+           "conversion.alias_below_error_high_db": "model and transistors",
+           "conversion.alias_below_error_low_db": "model and transistors"}
 
 
 class TableError(Exception):

@@ -217,6 +217,38 @@ def test_bench_refuses_an_unknown_argument(tmp_path):
     assert "usage" in done.stderr
 
 
+def test_alias_at_runs_the_alias_tones_only_at_the_corners_it_names():
+    import conversion
+    wanted = ["high", "low"]
+    every = ["high", "low", "alias_high", "alias_low", "below_high", "below_low"]
+    assert conversion.plan([], "ff_cold") == (wanted, True)
+    assert conversion.plan(["alias"], "tt") == (every, False)
+    assert conversion.plan(["--alias-at", "ff_cold"], "ff_cold") == (every, True)
+    assert conversion.plan(["--alias-at", "ff_cold"], "tt") == (wanted, True)
+    assert conversion.plan(["--alias-at", "tt,ss_cold"], "ss_cold") == (every, True)
+    assert conversion.plan(["--alias-at", "tt,ss_cold"], "ff_cold") == (wanted, True)
+    # a corner is matched by its whole name, not a part of it
+    assert conversion.plan(["--alias-at", "ss_cold"], "ss") == (wanted, True)
+
+
+def test_alias_at_refuses_a_missing_corner_or_list():
+    import conversion
+    with pytest.raises(conversion.UsageError, match="SIGNOFF_CORNER"):
+        conversion.plan(["--alias-at", "ff_cold"], None)
+    for arguments in (["--alias-at"], ["--alias-at", ""], ["--alias-at", "tt,"], ["--alias-at", "tt", "alias"]):
+        with pytest.raises(conversion.UsageError, match="usage"):
+            conversion.plan(arguments, "tt")
+
+
+def test_alias_at_without_a_corner_exits_with_usage(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py"), "--alias-at", "ff_cold"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "SIGNOFF_CORNER" in done.stderr
+    assert "gain_" not in done.stdout
+
+
 def test_alias_runs_sit_one_output_rate_above_the_wanted_tone():
     import conversion
     for name, (lo_hz, ratio, _) in conversion.RANGES.items():
