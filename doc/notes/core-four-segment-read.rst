@@ -63,10 +63,13 @@ second, rd3 beside the bus lifted every read of capacitor 3 by 8 mV at tt,
 and before the first, int0 beside the link lines moved capacitor 0's reads
 by 1 mV. In the channel, vrd stands between vss and vcm, because int0 beside
 it pulled vrd by 2 mV on each of its edges. The end columns stand one gap from the bank
-on both sides, as before. In the p path capacitor k takes columns 2k and
-2k + 1, and in the n path columns 6 - 2k and 7 - 2k. Each capacitor's two
-paths together are therefore centred on the bank, and a linear gradient
-along the bank cancels in the differential read. A common-centroid spread of
+on both sides, as before. Capacitor k takes columns 2k and 2k + 1 in both
+paths, so the n path is the mirror image of the p path across the centre
+line and both halves of one differential sample see the same neighbours and
+control lines. A first drawing put the n path's capacitor k in columns
+6 - 2k and 7 - 2k, which centred each capacitor's two halves on the bank
+against a gradient along it, but gave the two halves different couplings at
+the adc_clk edge (``doc/notes/output-hold-four-segment.rst``). A common-centroid spread of
 each capacitor's own four segments over the bank was not drawn, because it
 would need links of one to seven columns, and unequal middle-node wiring
 between capacitors costs more than a gradient: a spread of the third node's
