@@ -41,11 +41,40 @@ CI on commit 51a6f57, with the third change as well, took 37 minutes
 (2234 s), with the tests and the core's own sign-off finished well inside
 that time.
 
+The revised design
+------------------
+
+CI on commit c0c0137 took 61 minutes. The four-segment core has more devices
+and wiring, and the alias bench ran six whole-mixer transients at ff_cold, two
+of them the conversion bench's own wanted tones at that corner, with a
+parameter extraction of its own. Its run folders give 47 000 process-seconds
+over the 56 minutes of the sign-off, about 14 processes on 8 cores, of which
+the 14 whole-mixer transients took 30 000. The alias bench waited 18 minutes
+for a slot and then ran 38 minutes, the last to end.
+
+4. The conversion bench runs the four alias tones itself at ff_cold
+   (``--alias-at ff_cold``), and takes their rejection against its own wanted
+   tones, so CI runs 12 whole-mixer transients instead of 14, and one
+   parameter extraction less. ``make alias`` keeps a bench of its own
+   (``benches/sweeps.toml``) for all four corners.
+5. The conversion bench's decks use ngspice's KLU solver. A high-range run at tt took
+   771 CPU-seconds against 839 with the default solver, with the same gain,
+   hold times and follower headroom to the last printed digit. The noise
+   bench keeps the default solver, because KLU breaks ``.noise``.
+
+A larger time step limit was tried and not taken. With a maximum step of
+20 ps in place of 10 ps the same run took 808 CPU-seconds (4 % less), since
+the LO, divider and retime edges set most steps, and the gain moved by
+0.026 dB.
+
 Still open
 ----------
 
 Under 30 minutes needs either fewer whole-mixer transients or cheaper ones.
-The transistor alias rows could share the conversion bench's wanted tones only
-if benches shared results, which they must not. Trapezoidal integration cut a
-40 ns transient by 23 % but moved the adc_clk edges by 2.5 ps, and was not
-taken. The row ``ci-time`` stands in ``signoff/pending``.
+Each takes about 14 CPU-minutes at tt, and the specification fixes its length
+(16 slots of settling and 32 of record, in both ranges at every corner). The
+retime block holds about 330 of the transistors that every such run steps, so
+a leaner retime block, which its power budget also asks for, is the largest
+remaining saving. Trapezoidal integration cut a 40 ns transient by 23 % but
+moved the adc_clk edges by 2.5 ps, and was not taken. The row ``ci-time``
+stands in ``signoff/pending``.
