@@ -44,11 +44,19 @@ GATE_SETTLED = 2e-3
 
 # core and follower
 PROBE_HZ = 1e6
+# the series resistance of each Cr is read where omega R Cr is near 0.1
+SERIES_HZ = 200e6
 FOLLOWER_HZ = 10e6
 ADC_F = 0.5e-12
 RON_STEP = 0.02
 RON_SPAN = (-0.1, 0.4)
 RON_PROBE = (VCM - 0.005, VCM + 0.005)
+
+# sampling instant: the whole mixer with no RF, reset released early, BPV falls taken once the rotation runs
+TIMING_RELEASE_NS = 3.0
+TIMING_SKIP_SLOTS = 2
+TIMING_SLOTS = 2
+TOP = pathlib.Path(__file__).resolve().parent.parent / "spice" / "sakmix.spice"
 
 # stacked read of each capacitor: samples of both signs on Y, then the bus lifted
 READ_SAMPLE = 0.02
@@ -240,6 +248,29 @@ def node_admittance(voltage_real, voltage_imaginary, bias_ohm=BIAS_OHM):
 def capacitance(real, imaginary, hz):
     """Capacitance of the admittance real + j imaginary at hz."""
     return imaginary / (2 * math.pi * hz)
+
+
+def series_resistance(off, none, connected, hz):
+    """Resistance in series with a Cr between Y and its plates, from the admittances at x' with the path's LO
+    switch off, on with no Cr, and on with the Cr. What x' sees beside the switch is taken from the first, and
+    the switch resistance cancels between the other two.
+    """
+    omega = 2 * math.pi * hz
+    try:
+        alone = 1 / (none - off)
+        loaded = 1 / (connected - off)
+    except ZeroDivisionError:
+        raise ParamsError("the LO switch adds no admittance at x'") from None
+    if alone.imag >= 0:
+        raise ParamsError(f"Y with no Cr does not look capacitive at {hz:.3g} Hz ({alone:.4g} ohm)")
+    held = -1 / (omega * alone.imag)
+    branch = 1 / (loaded - alone + 1 / (1j * omega * held)) - 1j * omega * held
+    if branch == 0:
+        raise ParamsError("the Cr adds no admittance at Y")
+    resistance = (1 / branch).real
+    if resistance <= 0:
+        raise ParamsError(f"the Cr branch shows a resistance of {resistance:.4g} ohm, not a positive one")
+    return resistance
 
 
 def decay_per_cycle(time, held, period, first=1, last=TRY_CYCLES):
@@ -547,7 +578,10 @@ def core_deck(header, netlist, vdd):
         lines += [f"ac lin 1 {PROBE_HZ:.6e} {PROBE_HZ:.6e}",
                   "let xp_real = real(-i(vprobe)/v(xp))", "let xp_imag = imag(-i(vprobe)/v(xp))",
                   "let bus_p_imag = imag(-i(vbusp)/v(read_p))", "let bus_n_imag = imag(-i(vbusn)/v(read_n))",
-                  f"wrdata core_{name}.dat xp_real xp_imag bus_p_imag bus_n_imag"]
+                  f"wrdata core_{name}.dat xp_real xp_imag bus_p_imag bus_n_imag",
+                  f"ac lin 1 {SERIES_HZ:.6e} {SERIES_HZ:.6e}",
+                  "let xp_real = real(-i(vprobe)/v(xp))", "let xp_imag = imag(-i(vprobe)/v(xp))",
+                  f"wrdata core_{name}_series.dat xp_real xp_imag"]
         blocks.append("\n".join(lines))
     low, high = vdd + RON_SPAN[0], vdd + RON_SPAN[1]
     sweeps = []
@@ -610,6 +644,50 @@ wrdata core_follower.dat gain_p gain_n
 alter vint0 dc = {vdd:.6g}
 alter vrst0 dc = {vdd:.6g}
 {newline.join(sweeps)}
+.endc
+.end
+"""
+
+
+def timing_deck(run, header, netlist, lo_hz, ratio, range_hi):
+    """The whole mixer with its RF port on the 50 ohm source alone, for the instants at which the LO switch
+    gates cross and at which each BPV falls."""
+    slot_ns = ratio / lo_hz * 1e9
+    stop_ns = TIMING_RELEASE_NS + (TIMING_SKIP_SLOTS + TIMING_SLOTS + 1) * slot_ns
+    top = TOP.read_text().replace("$ROOT", str(TOP.parent.parent))
+    bpv = " ".join(f"v(xdut.bpv{k})" for k in range(4))
+    return f"""* sakmix parameters, sampling instant, {run.replace("_", " ")}
+.include "{header}"
+.include "{netlist}"
+{top}
+.option method=gear reltol=1e-3
+
+vsup vdd 0 {{vdd}}
+vrf rf_src 0 0
+rrf rf_src rf_in 50
+vlo lo_src 0 pulse(0 {{vdd}} 0 30p 30p {0.5 / lo_hz - 30e-12:.6e} {1 / lo_hz:.6e})
+rlo lo_src lo_in 50
+ibias vdd ibias 50u
+vcms vcm_src 0 {VCM}
+rcms vcm_src vcm 10
+vrange range_hi 0 {{{range_hi}*vdd}}
+vrst rst_n 0 pwl(0 0 {TIMING_RELEASE_NS}n 0 {TIMING_RELEASE_NS + 0.1}n {{vdd}})
+xdut rf_in lo_in ibias vcm range_hi rst_n out_p out_n adc_clk vdd 0 sakmix
+cadcp out_p 0 {ADC_F:g}
+cadcn out_n 0 {ADC_F:g}
+cclk adc_clk 0 20f
+
+.save v(xdut.lop) v(xdut.lon) {bpv}
+.control
+set xtrtol=7
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop_ns:.6g}n 0 5p
+let gate_p = v(xdut.lop)
+let gate_n = v(xdut.lon)
+{chr(10).join(f"let bpv{k} = v(xdut.bpv{k})" for k in range(4))}
+wrdata {run}.dat gate_p gate_n bpv0 bpv1 bpv2 bpv3
 .endc
 .end
 """
@@ -753,10 +831,16 @@ def core(folder):
     ch = [probe[f"{path}_none"] - probe["off"] for path in "pn"]
     cr = [[probe[f"{path}_{k}"] - probe[f"{path}_none"] for k in range(4)] for path in "pn"]
     bus = [capacitance(0, values["off"][f"bus_{path}_imag"], PROBE_HZ) for path in "pn"]
+    series = {}
+    for name in values:
+        table = read_columns(folder / f"core_{name}_series.dat", ["xp_real", "xp_imag"])
+        series[name] = complex(float(table["xp_real"][0]), float(table["xp_imag"][0]))
+    resistances = [[series_resistance(series["off"], series[f"{path}_none"], series[f"{path}_{k}"], SERIES_HZ)
+                    for k in range(4)] for path in "pn"]
     follower = read_columns(folder / "core_follower.dat", ["gain_p", "gain_n"])
     gains = [float(follower["gain_p"][0]), float(follower["gain_n"][0])]
     sweeps = {path: read_columns(folder / f"core_ron_{path}.dat", ["gate", "probe", "drop", "current"]) for path in "pn"}
-    return {"ch_f": ch, "cr_f": cr, "read_bus_f": bus, "sf_gains": gains, "ron_sweeps": sweeps}
+    return {"ch_f": ch, "cr_f": cr, "read_bus_f": bus, "sf_gains": gains, "ron_sweeps": sweeps, "cr_ohm": resistances}
 
 
 def read_transfer(folder, capacitor):
@@ -793,6 +877,42 @@ def read_transfer(folder, capacitor):
     return gains, memories
 
 
+def crossing_times(time, value, level, rising):
+    """Instants at which value crosses level in one direction, by linear interpolation."""
+    before, after = value[:-1] - level, value[1:] - level
+    index = numpy.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sampling_delay(waves, vdd, lo_hz, ratio, start):
+    """Mean delay in seconds from the rising crossing of the + gate over the - gate to each BPV fall after start,
+    and the spread of those delays. Every BPV fall must find an LO crossing within the period and a half before it."""
+    period = 1 / lo_hz
+    time = waves["time"]
+    rises = crossing_times(time, waves["gate_p"] - waves["gate_n"], 0.0, True)
+    delays = []
+    for k in range(4):
+        falls = crossing_times(time, waves[f"bpv{k}"], vdd / 2, False)
+        falls = falls[falls > start]
+        for fall in falls:
+            earlier = rises[(rises <= fall) & (rises > fall - 1.5 * period)]
+            if len(earlier) == 0:
+                raise ParamsError(f"BPV {k} falls at {fall * 1e9:.4g} ns with no rising LO crossing in the period before it")
+            delays.append(fall - earlier[-1])
+    if len(delays) < TIMING_SLOTS:
+        raise ParamsError(f"only {len(delays)} BPV falls after {start * 1e9:.4g} ns, where {TIMING_SLOTS} slots were run")
+    spread = max(delays) - min(delays)
+    # a spread near a whole period means the falls straddle an LO crossing
+    if spread > 0.1 * period:
+        raise ParamsError(f"the BPV falls spread over {spread * 1e12:.1f} ps against the LO, more than a tenth of its period")
+    gaps = numpy.diff(numpy.sort(numpy.concatenate([crossing_times(time, waves[f"bpv{k}"], vdd / 2, False) for k in range(4)])))
+    slot = ratio * period
+    if numpy.any(numpy.abs(gaps[-TIMING_SLOTS:] - slot) > 0.1 * period):
+        raise ParamsError(f"the BPV falls are not one slot ({slot * 1e9:.4g} ns) apart")
+    return float(numpy.mean(delays)), spread
+
+
 def ron_at(sweeps, level):
     """Resistance of each LO switch at gate level, from its gate swept at two probe levels of x'."""
     values = []
@@ -823,6 +943,17 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
         decks[f"gm_{name}"], windows[name] = gm_deck(f"gm_{name}", header, netlist, lo_hz, fit_ports, FIT_SWING, -1)
         decks[f"gm_{name}_check"], windows[f"{name}_check"] = gm_deck(f"gm_{name}_check", header, netlist, lo_hz,
                                                                          check_ports, CHECK_SWING, 1)
+    try:
+        cells = pathlib.Path(netlist).read_text(errors="replace").lower()
+    except OSError as error:
+        raise ParamsError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    missing = [cell for cell in ("sakmix_retime", "sg13g2_buf_1") if f".subckt {cell} " not in cells]
+    if missing:
+        raise ParamsError(f"the netlist lacks {', '.join(missing)}, which the sampling-instant run needs; "
+                          "the bench must list them among its cells")
+    for name in ranges:
+        lo_hz, ratio, range_hi = RANGES[name]
+        decks[f"timing_{name}"] = timing_deck(f"timing_{name}", header, netlist, lo_hz, ratio, range_hi)
     decks["core"] = core_deck(header, netlist, vdd)
     for capacitor in range(4):
         decks[f"read{capacitor}"] = read_deck(header, netlist, vdd, capacitor)
@@ -841,19 +972,23 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
         shunt = leak(folder, f"leak_{name}", lo_hz)
         held_f = float(numpy.mean([blocks["ch_f"][path] + blocks["cr_f"][path][0] for path in range(2)]))
         cp_f = cp_from_decay(shunt["lambda"], held_f, lo_hz, shunt["rp_ohm"])
+        timing = read_waves(folder / f"timing_{name}.dat", ["gate_p", "gate_n", "bpv0", "bpv1", "bpv2", "bpv3"])
+        start = (TIMING_RELEASE_NS + TIMING_SKIP_SLOTS * ratio / lo_hz * 1e9) * 1e-9
+        sample_delay, sample_spread = sampling_delay(timing, vdd, lo_hz, ratio, start)
         parameters["ranges"][name] = {
             "lo_hz": lo_hz, "n": ratio,
             "gm": {key: fit[key] for key in ("in_scale", "x_scale", "coefficients", "delay_s", "vin_span", "vx_span")},
-            "rp_ohm": shunt["rp_ohm"], "cp_f": cp_f, "port_ratio": fit["port_ratio"]}
-        extra[name] = {"fit": fit, "leak": shunt}
+            "rp_ohm": shunt["rp_ohm"], "cp_f": cp_f, "port_ratio": fit["port_ratio"], "sample_delay_s": sample_delay}
+        extra[name] = {"fit": fit, "leak": shunt, "sample_spread_s": sample_spread}
     level_range = "high" if "high" in ranges else ranges[0]
     gate = extra[level_range]["leak"]["gate_v"]
     rons = ron_at(blocks["ron_sweeps"], gate)
     parameters.update({"ch_f": blocks["ch_f"], "cr_f": blocks["cr_f"], "read_bus_f": blocks["read_bus_f"],
                        "read_gain": [[transfers[k][0][path] for k in range(4)] for path in range(2)],
                        "read_memory": [[transfers[k][1][path] for k in range(4)] for path in range(2)],
-                       "ron_ohm": float(numpy.mean(rons)), "sf_gain": float(numpy.mean(blocks["sf_gains"]))})
-    extra.update({"ron_ohm": rons, "sf_gains": blocks["sf_gains"], "gate_v": gate})
+                       "ron_ohm": float(numpy.mean(rons)), "cr_ohm": float(numpy.mean(blocks["cr_ohm"])),
+                       "sf_gain": float(numpy.mean(blocks["sf_gains"]))})
+    extra.update({"ron_ohm": rons, "sf_gains": blocks["sf_gains"], "gate_v": gate, "cr_ohm": blocks["cr_ohm"]})
     if report is not None:
         report.update(extra)
     return parameters
@@ -874,7 +1009,9 @@ def figures(parameters, extra):
                 lines.append((f"gm_{name}_c{j}{k}", value))
         lines += [(f"rp_{name}_ohm", band["rp_ohm"]), (f"cp_{name}_f", band["cp_f"]), (f"cp_{name}_ff", band["cp_f"] * 1e15),
                   (f"cp_probe_{name}_ff", shunt["probe_f"] * 1e15), (f"lambda_{name}_pct", shunt["lambda"] * 100),
-                  (f"port_ratio_{name}", band["port_ratio"])]
+                  (f"port_ratio_{name}", band["port_ratio"]),
+                  (f"sample_delay_{name}_ps", band["sample_delay_s"] * 1e12),
+                  (f"sample_spread_{name}_ps", extra[name]["sample_spread_s"] * 1e12)]
         at_lo, at_tone = closed_form_gain(parameters, name)
         lines += [(f"estimate_{name}_lo_db", at_lo), (f"estimate_{name}_db", at_tone)]
     for path, sign in enumerate("pn"):
@@ -884,6 +1021,7 @@ def figures(parameters, extra):
         lines += [(f"read_gain_{sign}{k}", value) for k, value in enumerate(parameters["read_gain"][path])]
         lines += [(f"read_memory_{sign}{k}", value) for k, value in enumerate(parameters["read_memory"][path])]
     lines += [("ron_ohm", value) for value in extra["ron_ohm"]]
+    lines += [(f"cr_{sign}{k}_ohm", value) for sign, row in zip("pn", extra["cr_ohm"]) for k, value in enumerate(row)]
     lines += [("gate_v", extra["gate_v"])]
     lines += [("sf_gain", value) for value in extra["sf_gains"]]
     lines += [(f"cpu_{name}_s", value) for name, value in extra["cpu_s"].items()]

@@ -26,10 +26,10 @@ READ_GAIN = 2.0
 def ideal_params(lo_hz, ratio, rp_ohm=RP, cp_f=CP):
     gm = {"in_scale": 1.0, "x_scale": 1.0, "coefficients": [[0.0, 0.0], [GM, 0.0]], "delay_s": 0.0,
           "vin_span": [-1.0, 1.0], "vx_span": [-1.0, 1.0]}
-    block = {"lo_hz": lo_hz, "n": ratio, "gm": gm, "rp_ohm": rp_ohm, "cp_f": cp_f, "port_ratio": 1.0}
+    block = {"lo_hz": lo_hz, "n": ratio, "gm": gm, "rp_ohm": rp_ohm, "cp_f": cp_f, "port_ratio": 1.0, "sample_delay_s": 0.0}
     return {"corner": "ideal", "ranges": {"check": block}, "ch_f": [CH, CH], "cr_f": [[CR] * 4, [CR] * 4],
             "read_gain": [[READ_GAIN] * 4, [READ_GAIN] * 4], "read_memory": [[0.0] * 4, [0.0] * 4],
-            "ron_ohm": 0.0, "sf_gain": 1.0}
+            "ron_ohm": 0.0, "cr_ohm": 0.0, "sf_gain": 1.0}
 
 
 def closed_form_db(lo_hz, ratio, rp_ohm=RP, cp_f=CP):

@@ -107,6 +107,16 @@ def model_lines(params, range_name):
     lines.append(f"rp_conductance {conductance:.17g}")
     lines.append(f"cp {_number(_get(block, 'cp_f', where), where + 'cp_f'):.17g}")
     lines.append(f"ron {_number(_get(params, 'ron_ohm', ''), 'ron_ohm'):.17g}")
+    cr_ohm = _number(_get(params, "cr_ohm", ""), "cr_ohm")
+    if cr_ohm < 0:
+        raise ModelError(f"cr_ohm is {cr_ohm}, not a resistance")
+    lines.append(f"cr_ohm {cr_ohm:.17g}")
+    # the sampling instant after the rising LO edge, within one LO period
+    delay = _number(_get(block, "sample_delay_s", where), where + "sample_delay_s")
+    period = 1 / _number(_get(block, "lo_hz", where), where + "lo_hz")
+    if not 0 <= delay < period:
+        raise ModelError(f"{where}sample_delay_s is {delay:.4g} s, outside the LO period of {period:.4g} s")
+    lines.append(f"sample_delay {delay:.17g}")
 
     ch = _numbers(_get(params, "ch_f", ""), 2, "ch_f")
     cr_rows = _get(params, "cr_f", "")

@@ -28,7 +28,7 @@ def case():
     return json.loads(CASE.read_text())
 
 
-def linear(params, range_name, ron=0.0, rp=None, cp=0.0, delay=0.0):
+def linear(params, range_name, ron=0.0, rp=None, cp=0.0, delay=0.0, series=0.0):
     """The case's parameters with a linear transconductor and the leaks set as given."""
     params = copy.deepcopy(params)
     block = params["ranges"][range_name]
@@ -37,6 +37,7 @@ def linear(params, range_name, ron=0.0, rp=None, cp=0.0, delay=0.0):
     gm["delay_s"] = delay
     block["rp_ohm"], block["cp_f"] = rp, cp
     params["ron_ohm"] = ron
+    params["cr_ohm"] = series
     return params
 
 
@@ -142,6 +143,126 @@ def test_gain_and_alias_of_the_case(runner, case):
         gain, rejection = sweep.alias_rejection(runner, case, range_name)
         assert gain == pytest.approx(expected, abs=0.5)
         assert 20 < rejection < 35
+
+
+# window edges against the LO
+
+def chopped_window(offset_hz, lo_hz, ratio, start):
+    """Response of N LO cycles of a +-1 square wave, starting `start` LO periods after a rising edge."""
+    count = ratio * 4096
+    time = (numpy.arange(count) + 0.5) / count * ratio / lo_hz
+    square = numpy.where((time * lo_hz + start) % 1 < 0.5, 1.0, -1.0)
+    return abs(numpy.sum(square * numpy.exp(2j * math.pi * (lo_hz + offset_hz) * time)))
+
+
+def rejections(runner, params, range_name):
+    gains = {}
+    for folds in (0, 1, -1):
+        gains[folds], _ = sweep.tone_gain(runner, params, range_name, folds, 1, f"{range_name}_{folds}")
+    return gains[0] - gains[1], gains[0] - gains[-1]
+
+
+@pytest.mark.parametrize("share", [0.0, 0.25, 0.4])
+def test_sampling_instant_sets_the_aliases_of_a_plain_window(runner, case, share):
+    # with no leak and no series resistance, each sample is the square-wave-chopped N-cycle window
+    # alone, whose edges against the LO set which of the two aliases is the deeper
+    params = linear(case, "high")
+    block = params["ranges"]["high"]
+    lo_hz, ratio = block["lo_hz"], block["n"]
+    block["sample_delay_s"] = share / lo_hz
+    rate = lo_hz / ratio
+    wanted = chopped_window(rate / 32, lo_hz, ratio, share)
+    expected = [20 * math.log10(wanted / chopped_window(folds * rate + rate / 32, lo_hz, ratio, share)) for folds in (1, -1)]
+    assert rejections(runner, params, "high") == pytest.approx(expected, abs=0.05)
+
+
+def test_sampling_instant_is_taken_from_the_rising_edge(runner, case):
+    # at the rising edge the alias below the LO is the shallower one, a quarter period later the one above
+    params = linear(case, "low")
+    edge = rejections(runner, params | {"ranges": {"low": params["ranges"]["low"] | {"sample_delay_s": 0.0}}}, "low")
+    quarter = rejections(runner, params | {"ranges": {"low": params["ranges"]["low"] | {"sample_delay_s": 0.25 / 1.2e9}}}, "low")
+    assert edge[0] > edge[1] + 3 and quarter[1] > quarter[0] + 1
+
+
+def sampled_with_series(params, range_name, frequency, series, ron=0.0, cp=0.0, substeps=model.SUBSTEPS, fine=16):
+    """Samples of Ch and Cr joined through a series resistance, stepped on a fine grid, with the
+    model's held current of each substep chopped onto the paths and a rotation at every N-th rising edge.
+    With ron and Cp the current enters X', which the switch of the connected path joins to its Y."""
+    block = params["ranges"][range_name]
+    lo_hz, ratio = block["lo_hz"], block["n"]
+    gm = block["gm"]["coefficients"][1][0] / block["gm"]["in_scale"]
+    ch, cr = params["ch_f"][0], params["cr_f"][0][0]
+    step = 1 / (2 * lo_hz * substeps)
+    angle = math.pi * frequency * step
+    held = [0.0, 0.0]
+    charged = [0.0, 0.0]
+    node = 0.0
+    samples = []
+    for half in range(2 * ratio * (sweep.SETTLE + sweep.RECORD + 2)):
+        if half % (2 * ratio) == 0 and half:
+            samples.append(charged[0] - charged[1])
+            charged = [0.0, 0.0]
+        path = half % 2
+        for sub in range(substeps):
+            middle = (half * substeps + sub + 0.5) * step
+            current = gm * 1e-3 * math.sin(angle) / angle * math.cos(2 * math.pi * frequency * middle)
+            for _ in range(fine):
+                into = current
+                if cp:
+                    into = (node - held[path]) / ron
+                    node += (current - into) * step / fine / cp
+                for side in (0, 1):
+                    flow = (held[side] - charged[side]) / series
+                    held[side] += ((into if side == path else 0.0) - flow) * step / fine / ch
+                    charged[side] += flow * step / fine / cr
+    return numpy.array(samples)
+
+
+def test_series_resistance_follows_a_stepped_reference(runner, case):
+    params = linear(case, "low", series=40.0)
+    params["ch_f"], params["cr_f"] = [11.2e-12] * 2, [[8e-12] * 4] * 2
+    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
+    params["ranges"]["low"]["sample_delay_s"] = 0.0
+    block = params["ranges"]["low"]
+    rate = block["lo_hz"] / block["n"]
+    reference = {}
+    for folds in (0, 1, -1):
+        samples = sampled_with_series(params, "low", block["lo_hz"] + folds * rate + rate / 32, 40.0)
+        reference[folds], _ = measure.gain(samples, 1e-3, sweep.SETTLE, sweep.RECORD, 1)
+    expected = (reference[0] - reference[1], reference[0] - reference[-1])
+    assert rejections(runner, params, "low") == pytest.approx(expected, abs=0.05)
+    # the series resistance moves both aliases by far more than the tolerance
+    plain = rejections(runner, linear(case, "low") | {"ch_f": params["ch_f"], "cr_f": params["cr_f"],
+                                                      "ranges": {"low": block}}, "low")
+    assert abs(plain[0] - expected[0]) > 0.3 and abs(plain[1] - expected[1]) > 0.3
+
+
+def test_series_resistance_with_x_prime_follows_a_stepped_reference(runner, case):
+    # ron Cp is 27 ps, so the reference steps at 0.8 ps
+    params = linear(case, "low", ron=90.0, cp=300e-15, series=40.0)
+    params["ch_f"], params["cr_f"] = [11.2e-12] * 2, [[8e-12] * 4] * 2
+    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
+    params["ranges"]["low"]["sample_delay_s"] = 0.0
+    block = params["ranges"]["low"]
+    rate = block["lo_hz"] / block["n"]
+    reference = {}
+    for folds in (0, 1, -1):
+        samples = sampled_with_series(params, "low", block["lo_hz"] + folds * rate + rate / 32, 40.0, 90.0, 300e-15, fine=64)
+        reference[folds], _ = measure.gain(samples, 1e-3, sweep.SETTLE, sweep.RECORD, 1)
+    expected = (reference[0] - reference[1], reference[0] - reference[-1])
+    assert rejections(runner, params, "low") == pytest.approx(expected, abs=0.05)
+
+
+def test_sample_delay_outside_the_period_fails(runner, case):
+    case["ranges"]["high"]["sample_delay_s"] = 1 / case["ranges"]["high"]["lo_hz"]
+    with pytest.raises(model.ModelError, match="sample_delay_s"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
+
+
+def test_missing_series_resistance_fails(runner, case):
+    del case["cr_ohm"]
+    with pytest.raises(model.ModelError, match="cr_ohm"):
+        runner.run(case, "high", [(1e-3, 2.4e9, 0.0)], 4)
 
 
 def test_cubic_transconductor_gives_its_intercept(runner, case):

@@ -412,3 +412,87 @@ def test_core_deck_without_a_cell_fails(tmp_path):
     netlist.write_text(STANDINS.read_text().split("* followers of gain 0.9")[0])
     with pytest.raises(params.ParamsError, match="ngspice"):
         params.simulate(tmp_path, "core", params.core_deck(standin_header(tmp_path), netlist, 1.2))
+
+
+def test_core_deck_reads_the_series_resistance(standin_core):
+    # each stand-in Cr hangs from Y through 20 ohm of INT and 20 ohm of BPV
+    for row in standin_core["cr_ohm"]:
+        assert row == pytest.approx([40.0] * 4, rel=1e-3)
+
+
+def admittances(resistance, hz=params.SERIES_HZ, ron=45.0, held=16e-12, cr=8e-12, shunt=150e-15):
+    omega = 2j * math.pi * hz
+    off = omega * shunt
+    none = off + 1 / (ron + 1 / (omega * held))
+    connected = off + 1 / (ron + 1 / (omega * held + 1 / (resistance + 1 / (omega * cr))))
+    return off, none, connected
+
+
+@pytest.mark.parametrize("resistance", [20.0, 40.0])
+def test_series_resistance_of_a_known_branch(resistance):
+    assert params.series_resistance(*admittances(resistance), params.SERIES_HZ) == pytest.approx(resistance, rel=1e-9)
+
+
+def test_series_resistance_with_the_states_swapped_fails():
+    off, none, connected = admittances(20.0)
+    with pytest.raises(params.ParamsError, match="not a positive one"):
+        params.series_resistance(off, connected, none, params.SERIES_HZ)
+
+
+def test_series_resistance_without_the_switch_fails():
+    off, _, connected = admittances(20.0)
+    with pytest.raises(params.ParamsError, match="adds no admittance"):
+        params.series_resistance(off, off, connected, params.SERIES_HZ)
+
+
+def timing_waves(delay, lo_hz=1.2e9, ratio=4, slots=6, swap=False):
+    """LO gates that cross upward at every period and four BPV lines that fall, one a slot, `delay` after a crossing."""
+    period = 1 / lo_hz
+    time = numpy.arange(0, (slots + 1) * ratio * period, period / 400)
+    gate = 0.75 + 0.6 * numpy.sin(2 * math.pi * lo_hz * time)
+    waves = {"time": time, "gate_p": gate, "gate_n": 1.5 - gate}
+    if swap:
+        waves["gate_p"], waves["gate_n"] = waves["gate_n"], waves["gate_p"]
+    for k in range(4):
+        level = numpy.full(len(time), 1.2)
+        for slot in range(k, slots, 4):
+            fall = slot * ratio * period + delay
+            # each BPV rises again a slot and a half later, so its rising edges lie elsewhere
+            level[(time > fall) & (time < fall + 1.5 * ratio * period)] = 0.0
+        waves[f"bpv{k}"] = level
+    return waves
+
+
+@pytest.mark.parametrize("delay", [120e-12, 650e-12])
+def test_sampling_delay_of_known_edges(delay):
+    waves = timing_waves(delay)
+    found, spread = params.sampling_delay(waves, 1.2, 1.2e9, 4, 2 * 4 / 1.2e9)
+    # the stepped BPV lines are resolved to the 2.1 ps grid
+    assert found == pytest.approx(delay, abs=2.5e-12)
+    assert spread < 2.5e-12
+
+
+def test_sampling_delay_with_the_gates_swapped_moves_half_a_period():
+    # the - gate crossing upward is the + gate crossing downward, half a period off
+    found, _ = params.sampling_delay(timing_waves(650e-12, swap=True), 1.2, 1.2e9, 4, 2 * 4 / 1.2e9)
+    assert found == pytest.approx(650e-12 - 0.5 / 1.2e9, abs=2e-12)
+
+
+def test_sampling_delay_without_falls_fails():
+    waves = timing_waves(650e-12)
+    for k in range(4):
+        waves[f"bpv{k}"] = numpy.full(len(waves["time"]), 1.2)
+    with pytest.raises(params.ParamsError, match="BPV falls"):
+        params.sampling_delay(waves, 1.2, 1.2e9, 4, 2 * 4 / 1.2e9)
+
+
+def test_sampling_delay_of_a_drifting_edge_fails():
+    waves = timing_waves(650e-12)
+    waves["bpv3"] = timing_waves(350e-12)["bpv3"]
+    with pytest.raises(params.ParamsError, match="spread"):
+        params.sampling_delay(waves, 1.2, 1.2e9, 4, 4 / 1.2e9)
+
+
+def test_extract_without_the_retime_cell_fails(tmp_path):
+    with pytest.raises(params.ParamsError, match="sakmix_retime"):
+        params.extract(tmp_path, standin_header(tmp_path), STANDINS, 1.2)

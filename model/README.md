@@ -4,17 +4,15 @@ sakmix_model (sakmix.sv) is a real-number SystemVerilog model of the transconduc
 
 ## Operation
 
-While LO is high the transconductor drives Y of the + path, and while it is low Y of the - path. On each substep the current into X' is the fit of the parameter file, evaluated at the RF port voltage and at the voltage of X'. The fit's own linear vx term is replaced by -vx/Rp. X' is a node of its own, with Cp to ground and ron to Y of the connected path, which holds Ch and the active Cr. Over a substep the current is held, and the difference between X' and Y relaxes with the time constant of ron and Cp, so the charge that reaches Y is exact for the held current. A second pass takes the current at the mean voltage of X' over the substep. Without Cp or ron, X' follows V(Y) + i ron.
+While LO is high the transconductor drives Y of the + path, and while it is low Y of the - path. On each substep the current into X' is the fit of the parameter file, evaluated at the RF port voltage and at the voltage of X'. The fit's own linear vx term is replaced by -vx/Rp. X' is a node of its own, with Cp to ground and ron to Y of the connected path. Y holds Ch, and the active Cr hangs from Y through the resistance of its INT and BPV switches (cr_ohm). Over a substep the current is held, and the differences V(X') - V(Y) and V(Y) - V(Cr) relax as the RC network of ron, Cp, Ch, cr_ohm and Cr sets them, so the charge on each capacitor is exact for the held current. A second pass takes the current at the mean voltage of X' over the substep. Without Cp or ron, X' follows V(Y) + i ron. With cr_ohm zero, Cr and Ch are one node. The path off the LO keeps sharing charge between its Ch and Cr.
 
-At each LO edge the model does three things in order:
+The sample is the voltage of Cr at the sampling instant, which is the fall of BPV on the transistors. It lies sample_delay after a rising LO edge. A phase change is taken at the first sampling instant after the LO edge that sees it, so every Cr holds exactly N LO cycles, whichever LO edge the driver moves phase on. At that instant the Cr that was integrating leaves with its charge and is read, and the Cr named by phase joins Y with no charge, through cr_ohm. An instant that falls on an LO edge is taken ahead of the edge's Cp exchange.
 
-1. If phase has changed since the edge before, the Cr that was integrating leaves with its charge and is read, and the Cr named by phase joins Ch with no charge.
-2. Cp, which holds the voltage of X' at the end of the half-cycle just ended, shares its charge with the path now connected.
-3. The strobe rises on the edge after a read and falls on the next one.
+At each LO edge, Cp, which holds the voltage of X' at the end of the half-cycle just ended, shares its charge with Y of the path now connected. The strobe rises on the edge after a read and falls on the next one.
 
-A read stacks the two halves of the Cr in series (Cr/4 at twice the sampled voltage) onto the read bus, which keeps its charge from the read before. The outputs are the read-bus voltages times the follower gain. Every voltage is a deviation from the quiescent point.
+A read stacks the segments of the Cr in series onto the read bus, which keeps its charge from the read before. The outputs are the read-bus voltages times the follower gain. Every voltage is a deviation from the quiescent point.
 
-Because a phase change is taken at the following LO edge, every Cr holds exactly N half-cycles of its own path, whichever LO edge the driver moves phase on.
+Where the window's edges fall against the LO sets which of the two aliases at the output rate is the deeper. The window of N cycles of a square wave has a second term from the LO's negative frequency, and its phase against the main term follows the window's edges. With the edges on an LO edge, the alias below the LO lies 2.7 dB (N = 8) and 5.0 dB (N = 4) under the one above it; a quarter period later the order turns. The lag of Cr behind Y smooths the window's edges, which takes part of that difference away.
 
 ## Ports
 
@@ -28,7 +26,7 @@ Because a phase change is taken at the following LO edge, every Cr holds exactly
 | read_index[1:0] | output | logic | the Cr of the last read |
 | read_cycles | output | int | LO cycles that Cr integrated |
 
-Without a call of the task configure(path) the model keeps its defaults (Gm 50 mS, Rp 3 kohm, Cp 175 fF, Ch 11.2 pF, Cr 8 pF, read bus 60 fF, ron 100 ohm, follower 0.85), which is enough for the sequencer testbench. The counters outside_fit (substeps outside the fit's span), phase_errors (codes that are not one-hot) and substeps are read hierarchically.
+Without a call of the task configure(path) the model keeps its defaults (Gm 50 mS, Rp 3 kohm, Cp 175 fF, Ch 11.2 pF, Cr 8 pF, read bus 60 fF, ron 100 ohm, Cr joined to Y, the sampling instant on the rising LO edge, follower 0.85), which is enough for the sequencer testbench. The counters outside_fit (substeps outside the fit's span), phase_errors (codes that are not one-hot) and substeps are read hierarchically.
 
 ## Parameters
 
@@ -41,6 +39,8 @@ model.py writes the model's configuration for one range of the parameter diction
 | rp_conductance | 1/ranges.RANGE.rp_ohm, zero when rp_ohm is null (open) |
 | cp | ranges.RANGE.cp_f |
 | ron | ron_ohm |
+| cr_ohm | cr_ohm, the INT and BPV switches of one Cr in series, its segments in parallel; zero joins Cr to Y |
+| sample_delay | ranges.RANGE.sample_delay_s, the BPV fall after the rising crossing of the LO gates, within one LO period |
 | ch, cr | ch_f, cr_f (+ path, then - path) |
 | read_gain, read_memory | read_gain, read_memory (+ path, then - path): each capacitor's read puts read_gain times its sample on the bus, plus read_memory times the bus's last level |
 | sf_gain | sf_gain |
