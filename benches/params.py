@@ -660,7 +660,7 @@ def timing_deck(run, header, netlist, lo_hz, ratio, range_hi):
 .include "{header}"
 .include "{netlist}"
 {top}
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 
 vsup vdd 0 {{vdd}}
 vrf rf_src 0 0
