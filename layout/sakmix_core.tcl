@@ -314,13 +314,16 @@ set row_half [expr {$row_finger / 2.0 + 0.4}]
 # metal3 lines between the two device rows, from the lower row up: name width space-below.
 # vss parts the links from the controls and shield parts the read lines from the bus, so that no control edge
 # reaches a middle node or the bus of one capacitor more than another's
+# controls are grouped by capacitor, so that bpv k, which falls just before adc_clk, runs between int k and rst k.
+# grouped by function, it pulled a low control of the capacitor being read below vss through 85 fF, and that
+# line's recovery lifted the stack after the edge
 set bus_lines {
     y 3.0 0.6  vcm 3.0 0.6  vrd 1.0 0.6
     link1 0.5 0.6  link2 0.5 0.5  link3 0.5 0.5  vss 1.0 0.6
-    int0 0.5 0.6  int1 0.5 0.5  int2 0.5 0.5  int3 0.5 0.5
-    bpv0 0.5 0.5  bpv1 0.5 0.5  bpv2 0.5 0.5  bpv3 0.5 0.5
-    rst0 0.5 0.5  rst1 0.5 0.5  rst2 0.5 0.5  rst3 0.5 0.5
-    rd0 0.5 0.5  rd1 0.5 0.5  rd2 0.5 0.5  rd3 0.5 0.5
+    int0 0.5 0.6  bpv0 0.5 0.5  rst0 0.5 0.5  rd0 0.5 0.5
+    int1 0.5 0.5  bpv1 0.5 0.5  rst1 0.5 0.5  rd1 0.5 0.5
+    int2 0.5 0.5  bpv2 0.5 0.5  rst2 0.5 0.5  rd2 0.5 0.5
+    int3 0.5 0.5  bpv3 0.5 0.5  rst3 0.5 0.5  rd3 0.5 0.5
     shield 0.5 0.8  bus 0.5 1.2
 }
 
@@ -359,8 +362,8 @@ proc line_high {name} {return [lindex [dict get $::lines $name] 1]}
 
 # channel of vertical metal4 lines joining both paths' controls and supplies
 # vrd stands between the two quiet supplies, since int0 beside it pulled vrd by 2 mV on each of its edges
-set channel_lines {vss 3.0 vrd 1.5 vcm 3.0 int0 0.6 int1 0.6 int2 0.6 int3 0.6 bpv0 0.6 bpv1 0.6 bpv2 0.6 bpv3 0.6
-    rst0 0.6 rst1 0.6 rst2 0.6 rst3 0.6 rd0 0.6 rd1 0.6 rd2 0.6 rd3 0.6}
+set channel_lines {vss 3.0 vrd 1.5 vcm 3.0 int0 0.6 bpv0 0.6 rst0 0.6 rd0 0.6 int1 0.6 bpv1 0.6 rst1 0.6 rd1 0.6
+    int2 0.6 bpv2 0.6 rst2 0.6 rd2 0.6 int3 0.6 bpv3 0.6 rst3 0.6 rd3 0.6}
 set channel [dict create]
 set at $channel_left
 foreach {name width} $channel_lines {
