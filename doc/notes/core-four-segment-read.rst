@@ -77,7 +77,9 @@ capacitance makes a gain pattern of four directly.
 
 The wiring capacitance of the middle nodes, from Magic's extraction
 (``make layout``, build/layout/sakmix_core_merged.spice), is the same for
-all eight capacitors within 0.05 fF. Junctions and gate overlaps of the
+all eight capacitors within 0.10 fF, all of it on node 1, since the control
+lines were grouped by capacitor (``doc/notes/output-hold-four-segment.rst``).
+Junctions and gate overlaps of the
 switches come on top of it through the devices.
 
 .. list-table:: Extracted wiring capacitance of the middle nodes
