@@ -190,9 +190,20 @@ polynomial fit of i(vin, vx) over the RF port voltage and the voltage of X',
 from transistor transients of sakmix_gm at the range's LO with X' driven by a
 swinging source, and its delay behind the port voltage. X' carries Cp to
 ground, Rp, and ron to Y of the connected path. At each LO crossing Cp shares
-its charge with the path now connected. The sequencer (``rtl/sakmix_seq.sv``)
-on a divide-by-4 of the LO sets which Cr integrates, so N comes from the logic
-itself.
+its charge with the path now connected. Y carries Ch, and the integrating Cr
+hangs from Y through the resistance of its INT and BPV switches, so the charge
+that reaches Y late in a window is still on its way to Cr when the window
+ends. The sample is the voltage of Cr at the sampling instant, a set delay
+after the rising LO crossing, where BPV falls on transistors. The sequencer
+(``rtl/sakmix_seq.sv``) on a divide-by-4 of the LO sets which Cr integrates,
+so N comes from the logic itself.
+
+Where the window's edges fall against the LO decides how the two aliases one
+output rate above and below the LO compare, and the series resistance of Cr
+rounds the window's end. A model that ended each window on an LO edge and
+joined Cr to Y split the two aliases by 2.9 dB (high range) and 5.2 dB (low
+range) at ff_cold, where the transistors hold them within 0.75 dB
+(``doc/notes/model-sampling-instant.rst``).
 
 Each bench that runs the model makes its parameters at its own corner from
 block simulations (``benches/params.py``): the fit above, Rp and Cp at X' with
@@ -200,7 +211,11 @@ the core attached (Cp from the decay of a held difference per LO cycle, which
 counts the LO overlap), Ch and each Cr from the extracted core, each
 capacitor's read gain and the share of the bus's last level that its read
 keeps, from stacked-read transients of the extracted core with the followers
-attached, ron from a sweep of the LO switch, and the follower's gain.
+attached, ron from a sweep of the LO switch, the follower's gain, the series
+resistance of each Cr from the admittance at X' at 200 MHz with the LO switch
+on, and the sampling instant of each range from a 20 ns run of the whole mixer
+with no RF, as the mean delay from the rising crossing of the LO gates to each
+BPV fall.
 
 In-band IIP3 takes two tones at bins 8 and 9 of a 256-sample output record
 (fLO + 9.4 MHz and fLO + 10.5 MHz), whose third-order products fall at bins 7

@@ -218,38 +218,39 @@ def sampled_with_series(params, range_name, frequency, series, ron=0.0, cp=0.0, 
     return numpy.array(samples)
 
 
-def test_series_resistance_follows_a_stepped_reference(runner, case):
-    params = linear(case, "low", series=40.0)
+def series_case(case, **values):
+    params = linear(case, "low", series=40.0, **values)
     params["ch_f"], params["cr_f"] = [11.2e-12] * 2, [[8e-12] * 4] * 2
     params["read_memory"] = [[0.0] * 4, [0.0] * 4]
     params["ranges"]["low"]["sample_delay_s"] = 0.0
+    return params
+
+
+def stepped_rejections(params, *node, fine=16):
+    """Rejections of the aliases above and below the LO by the stepped reference, with Cr behind 40 ohm."""
     block = params["ranges"]["low"]
     rate = block["lo_hz"] / block["n"]
     reference = {}
     for folds in (0, 1, -1):
-        samples = sampled_with_series(params, "low", block["lo_hz"] + folds * rate + rate / 32, 40.0)
+        samples = sampled_with_series(params, "low", block["lo_hz"] + folds * rate + rate / 32, 40.0, *node, fine=fine)
         reference[folds], _ = measure.gain(samples, 1e-3, sweep.SETTLE, sweep.RECORD, 1)
-    expected = (reference[0] - reference[1], reference[0] - reference[-1])
+    return reference[0] - reference[1], reference[0] - reference[-1]
+
+
+def test_series_resistance_follows_a_stepped_reference(runner, case):
+    params = series_case(case)
+    expected = stepped_rejections(params)
     assert rejections(runner, params, "low") == pytest.approx(expected, abs=0.05)
     # the series resistance moves both aliases by far more than the tolerance
     plain = rejections(runner, linear(case, "low") | {"ch_f": params["ch_f"], "cr_f": params["cr_f"],
-                                                      "ranges": {"low": block}}, "low")
+                                                      "ranges": {"low": params["ranges"]["low"]}}, "low")
     assert abs(plain[0] - expected[0]) > 0.3 and abs(plain[1] - expected[1]) > 0.3
 
 
 def test_series_resistance_with_x_prime_follows_a_stepped_reference(runner, case):
     # ron Cp is 27 ps, so the reference steps at 0.8 ps
-    params = linear(case, "low", ron=90.0, cp=300e-15, series=40.0)
-    params["ch_f"], params["cr_f"] = [11.2e-12] * 2, [[8e-12] * 4] * 2
-    params["read_memory"] = [[0.0] * 4, [0.0] * 4]
-    params["ranges"]["low"]["sample_delay_s"] = 0.0
-    block = params["ranges"]["low"]
-    rate = block["lo_hz"] / block["n"]
-    reference = {}
-    for folds in (0, 1, -1):
-        samples = sampled_with_series(params, "low", block["lo_hz"] + folds * rate + rate / 32, 40.0, 90.0, 300e-15, fine=64)
-        reference[folds], _ = measure.gain(samples, 1e-3, sweep.SETTLE, sweep.RECORD, 1)
-    expected = (reference[0] - reference[1], reference[0] - reference[-1])
+    params = series_case(case, ron=90.0, cp=300e-15)
+    expected = stepped_rejections(params, 90.0, 300e-15, fine=64)
     assert rejections(runner, params, "low") == pytest.approx(expected, abs=0.05)
 
 
