@@ -47,7 +47,7 @@ gates at a level set by a diode-connected minimum-length device, so that the
 level tracks the switch threshold. The overlap is released through a partly
 resistive delay, which stretches less at the slow corners than an inverter
 delay does (19.4 ps at tt and 27.1 to 31.3 ps at ss_cold and ss_hot, lo bench
-in the CI run of commit c0c0137, schematic buffer with the extracted core as
+in the CI run of commit 9b43f0a, schematic buffer with the extracted core as
 its load). A TSPC divider derives the sequencer clock
 from the LO (fLO/4). The sequencer names the next capacitor one clock cycle
 ahead, and the retiming block registers it and makes the INT, BPV, RD and RST
@@ -109,7 +109,7 @@ sample within that time of the edge it receives.
 Performance
 -----------
 
-The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit c0c0137, which ended in SIGNOFF OPEN with every failure
+The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit 9b43f0a, which ended in SIGNOFF OPEN with every failure
 listed in ``signoff/pending``, and ``doc/performance.py`` writes it from that
 run's values. Min and Max span the four corners, or the mismatch samples where
 a row has them, and tt is the value at the typical corner (the worst one where a
@@ -123,56 +123,57 @@ sequencer.
 The tone sits 1/32 of the output rate above the LO, and the source has a 10 mV
 EMF behind 50 ohm. The gain is the differential output at the adc_clk instants
 over the RF port voltage, fitted over 32 samples after 16 of settling. The
-transistor alias runs put the tone one output rate higher and fit it the same
-way; they run at ff_cold, where cap bcs makes Ch and Cr smallest and the leak
-the largest share.
+transistor alias runs put the tone one output rate higher or lower and fit it
+the same way. CI runs them at ff_cold, where cap bcs makes Ch and Cr smallest
+and the leak the largest share, and ``make alias`` at every corner.
 
-The same run gave, at each corner:
+The same run gave, at each corner, with the transistor aliases at tt, ss_cold
+and ss_hot from ``make alias`` (``doc/records/alias.txt``, commit 8ff1c73,
+before the core's control lines were grouped by capacitor):
 
 =============================  ==========  ==========  ==========  ==========
 Figure                         tt          ss_cold     ss_hot      ff_cold
 =============================  ==========  ==========  ==========  ==========
-Gain, 2.4 GHz                  24.71 dB    23.24 dB    22.11 dB    26.14 dB
-Gain, 2.4 GHz, model           24.90 dB    23.53 dB    22.38 dB    26.27 dB
-Gain, 1.2 GHz                  25.47 dB    24.46 dB    23.18 dB    27.03 dB
-Gain, 1.2 GHz, model           25.69 dB    25.12 dB    23.74 dB    27.21 dB
-Alias above the LO, 2.4 GHz                                         26.85 dB
-Alias above, 2.4 GHz, model    28.57 dB    27.70 dB    28.32 dB    27.87 dB
-Alias below the LO, 2.4 GHz                                         26.11 dB
-Alias below, 2.4 GHz, model    25.68 dB    24.64 dB    25.26 dB    25.01 dB
-Alias above the LO, 1.2 GHz                                         27.83 dB
-Alias above, 1.2 GHz, model    30.96 dB    30.98 dB    31.24 dB    30.53 dB
-Alias below the LO, 1.2 GHz                                         27.86 dB
-Alias below, 1.2 GHz, model    25.74 dB    25.66 dB    25.91 dB    25.34 dB
-IIP3, 2.4 GHz, model           -5.58 dBm   -5.94 dBm   -5.58 dBm   -5.65 dBm
-IIP3, 1.2 GHz, model           -11.57 dBm  -12.02 dBm  -11.26 dBm  -11.88 dBm
+Gain, 2.4 GHz                  24.73 dB    23.27 dB    22.14 dB    26.16 dB
+Gain, 2.4 GHz, model           24.78 dB    23.17 dB    22.11 dB    26.18 dB
+Gain, 1.2 GHz                  25.48 dB    24.48 dB    23.21 dB    27.06 dB
+Gain, 1.2 GHz, model           25.63 dB    24.88 dB    23.55 dB    27.20 dB
+Alias above the LO, 2.4 GHz    28.19 dB    29.95 dB    29.89 dB    26.86 dB
+Alias above, 2.4 GHz, model    27.63 dB    28.52 dB    28.60 dB    27.08 dB
+Alias below the LO, 2.4 GHz    27.45 dB    28.42 dB    28.75 dB    26.09 dB
+Alias below, 2.4 GHz, model    27.23 dB    27.72 dB    27.86 dB    25.93 dB
+Alias above the LO, 1.2 GHz    28.73 dB    31.25 dB    31.21 dB    27.82 dB
+Alias above, 1.2 GHz, model    28.57 dB    30.67 dB    30.41 dB    27.57 dB
+Alias below the LO, 1.2 GHz    29.50 dB    30.06 dB    30.10 dB    27.87 dB
+Alias below, 1.2 GHz, model    28.61 dB    29.36 dB    29.11 dB    28.31 dB
+IIP3, 2.4 GHz, model           -5.67 dBm   -6.02 dBm   -5.64 dBm   -5.67 dBm
+IIP3, 1.2 GHz, model           -11.63 dBm  -12.09 dBm  -11.30 dBm  -11.90 dBm
 =============================  ==========  ==========  ==========  ==========
 
 Rows without "model" come from transistors with the core extracted. The model
-lies 0.13 to 0.66 dB above the transistors in gain (the worst in the low range
-at ss_cold), within the 1 dB of the agreement rows. Where the transistors
-hold the aliases above and below the LO within 0.75 dB of each other, the
-model splits them, by 2.9 dB in the high range and 5.2 dB in the low range,
-so its alias agreement misses the project's 1 dB rows (1.02 and 1.10 dB high,
-2.70 and 2.51 dB low) and stands in ``signoff/pending``
-(``doc/notes/model-sampling-instant.rst``). The specification's alias row is
-held above the LO, where the model lies above the transistors. ``make alias``
-has not been run on the revised design; its record (commit a5f9cab, the
-earlier two-half design) gave 25.65 to 27.24 dB in the high range and 27.02
-to 29.75 dB in the low range above the LO. The model's 1 dB compression lay at
--19.1 to -19.4 dBm a tone in the high range and -25.6 to -26.3 dBm in the low
-range on the earlier design (``make model-iip3``, commit 85725c6).
+lies within 0.39 dB of the transistors in gain (the worst in the low range at
+ss_cold), and within 0.45 dB of their four aliases at ff_cold, where the
+project rows hold it to 1 dB. Against the record at the other corners it lies
+up to 1.43 dB below the transistors (high range above the LO, ss_cold), so it
+errs toward less rejection there. Every transistor alias holds the 25 dB of the
+specification, the lowest 26.09 dB below the LO in the high range at ff_cold,
+and 27 dB everywhere but at ff_cold in the high range. The model's 1 dB
+compression lay at -19.1 to -19.4 dBm a tone in the high range and -25.6 to
+-26.3 dBm in the low range on the earlier design (``make model-iip3``, commit
+85725c6).
 
-The analog blocks draw 8.20 mW at tt in the high range and the sequencer
-0.47 mW (the flow's report at the typical library), 8.67 mW in all against
-the 15 mW of the specification. The rotation spur is at most -58.4 dBc over
+The analog blocks draw 8.15 mW at tt in the high range and the sequencer
+0.47 mW (the flow's report at the typical library), 8.62 mW in all against
+the 15 mW of the specification. The rotation spur is at most -64.5 dBc over
 the 10 mismatch samples, where each capacitor reads with its own extracted
 gain. Under 20 fixed-seed mismatch samples at tt the sampling skew stays
-within 4.14 ps, the non-overlap of any two controls of one capacitor at least
-194.1 ps and the LO overlap at least 12.05 ps. The gain step misses the 1 dB
-stretch goal at ss_cold (1.22 dB). Cp, Rp and the charge lost per LO cycle
-miss the budgets of the plan, and the output hold misses its 100 ps at
-ss_cold (44.9 ps), as listed in ``signoff/pending``.
+within 4.21 ps, the non-overlap of any two controls of one capacitor at least
+171.1 ps and the LO overlap at least 12.05 ps. The output holds for at least
+212 ps after each adc_clk edge (ss_hot), and for 398 ps at ss_cold, since the
+core's control lines were grouped by capacitor
+(``doc/notes/output-hold-four-segment.rst``). The gain step misses the 1 dB
+stretch goal at ss_cold (1.21 dB). Cp, Rp and the charge lost per LO cycle
+miss the budgets of the plan, as listed in ``signoff/pending``.
 
 The differential output offset, from 20 samples of a whole-mixer bench at tt,
 was -4.3 to +5.4 mV against a limit of 18 mV (``signoff sim

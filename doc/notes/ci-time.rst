@@ -57,15 +57,26 @@ for a slot and then ran 38 minutes, the last to end.
    tones, so CI runs 12 whole-mixer transients instead of 14, and one
    parameter extraction less. ``make alias`` keeps a bench of its own
    (``benches/sweeps.toml``) for all four corners.
-5. The conversion bench's decks use ngspice's KLU solver. A high-range run at tt took
-   771 CPU-seconds against 839 with the default solver, with the same gain,
-   hold times and follower headroom to the last printed digit. The noise
-   bench keeps the default solver, because KLU breaks ``.noise``.
+5. The conversion bench's decks, and the model's sampling-instant runs, use
+   ngspice's KLU solver. A high-range run at tt took 771 CPU-seconds against
+   839 with the default solver, with the same gain, hold times and follower
+   headroom to the last printed digit. At ff_cold (``make alias`` against CI
+   on commit c0c0137) the wanted tones came out the same and the alias tones
+   within 0.04 dB. The noise bench keeps the default solver, because KLU
+   breaks ``.noise``.
 
 A larger time step limit was tried and not taken. With a maximum step of
 20 ps in place of 10 ps the same run took 808 CPU-seconds (4 % less), since
 the LO, divider and retime edges set most steps, and the gain moved by
 0.026 dB.
+
+CI on commit 9b43f0a, with both changes, took 63 minutes on a machine with
+nothing else running: 53 minutes for the spec phase and 9 for the planted
+faults. The model gained its sampling instant in the same commits
+(``doc/notes/model-sampling-instant.rst``), and every parameter extraction now
+runs two 20 ns whole-mixer transients for it, 22 extractions in all. The
+fault on Cc's bottom plate reruns the model bench at all four corners, two at
+a time, after the spec phase, and took most of the 9 minutes.
 
 Still open
 ----------

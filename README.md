@@ -12,25 +12,25 @@ sakmix is a two-range charge-sampling downconversion mixer for the receive path 
 
 ## Results
 
-Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone of commit c0c0137, with an empty HOME, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. `.ci/run` passed in 61 minutes on 8 cores. The sign-off of signoff/sakmix.toml ended in SIGNOFF OPEN (45 of 53 rows met, every failure listed in `signoff/pending`) and that of signoff/sakmix_core.toml in SIGNOFF PASS. The worst corner is named.
+Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone of commit 9b43f0a, with an empty HOME, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. `.ci/run` passed in 63 minutes on 8 cores. The sign-off of signoff/sakmix.toml ended in SIGNOFF OPEN (50 of 53 rows met, every failure listed in `signoff/pending`) and that of signoff/sakmix_core.toml in SIGNOFF PASS. The worst corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.71 dB | tt | met, extracted core |
-| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 22.11 dB | ss_hot | met, extracted core |
-| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 23.18 dB | ss_hot | met, extracted core |
-| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 1.22 dB | ss_cold | met, stretch missed, extracted core |
-| Model against transistors, gain, 2.4 GHz LO | at most 1 dB | 0.29 dB | ss_cold | met, model and extracted core |
-| Model against transistors, gain, 1.2 GHz LO | at most 1 dB | 0.66 dB | ss_cold | met, model and extracted core |
-| Alias below the wanted tone, 2.4 GHz LO | at least 25 dB | 27.70 dB | ss_cold | met, model |
-| Alias below the wanted tone, 1.2 GHz LO | at least 25 dB | 30.53 dB | ff_cold | met, model |
-| In-band IIP3, 2.4 GHz LO | at least -15 dBm | -5.94 dBm | ss_cold | met, model |
-| In-band IIP3, 1.2 GHz LO | at least -15 dBm | -12.02 dBm | ss_cold | met, model |
-| Rotation-pattern spur, 10 mismatch samples | at most -50 dBc | -58.42 dBc | tt, sample 9 | met, model |
+| Conversion gain at tt, 2.4 GHz LO | at least 18 dB | 24.73 dB | tt | met, extracted core |
+| Conversion gain, 2.4 GHz LO, N = 8 | at least 18 dB | 22.14 dB | ss_hot | met, extracted core |
+| Conversion gain, 1.2 GHz LO, N = 4 | at least 18 dB | 23.21 dB | ss_hot | met, extracted core |
+| Gain step between the ranges | at most 3 dB (stretch 1 dB) | 1.21 dB | ss_cold | met, stretch missed, extracted core |
+| Model against transistors, gain, 2.4 GHz LO | at most 1 dB | 0.11 dB | ss_cold | met, model and extracted core |
+| Model against transistors, gain, 1.2 GHz LO | at most 1 dB | 0.39 dB | ss_cold | met, model and extracted core |
+| Alias below the wanted tone, 2.4 GHz LO | at least 25 dB | 27.08 dB | ff_cold | met, model |
+| Alias below the wanted tone, 1.2 GHz LO | at least 25 dB | 27.57 dB | ff_cold | met, model |
+| In-band IIP3, 2.4 GHz LO | at least -15 dBm | -6.02 dBm | ss_cold | met, model |
+| In-band IIP3, 1.2 GHz LO | at least -15 dBm | -12.09 dBm | ss_cold | met, model |
+| Rotation-pattern spur, 10 mismatch samples | at most -50 dBc | -64.50 dBc | tt, sample 2 | met, model |
 | Model against the closed-form gain, N = 1 | at most 0.5 dB | 0.054 dB | | met, model |
-| Power, analog blocks, 2.4 GHz LO | at most 15 mW | 8.20 mW | tt | met, extracted core |
+| Power, analog blocks, 2.4 GHz LO | at most 15 mW | 8.15 mW | tt | met, extracted core |
 | Power, sequencer, flow report | | 0.469 mW | typical library | routed sequencer |
-| Power in all | at most 15 mW | 8.67 mW | tt | met |
+| Power in all | at most 15 mW | 8.62 mW | tt | met |
 | Sequencer setup and hold slack, 600 MHz, 5 % derate | at least 0 | 0.0095 ns, 0.032 ns | fast library | met, routed sequencer |
 | Sequencer routing violations | 0 | 0 | | met, routed sequencer |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | RTL | met |
@@ -38,13 +38,13 @@ Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone
 | Bias settling after the supply ramp | at most 20 us | 4.62 us | ss_cold | met, schematic |
 | Divider ratio after the supply ramp | 3.95 to 4.05 | 4.000 | all | met, schematic |
 | DSB noise figure, estimate from .noise and kT/C (stretch) | at most 12 dB | 7.27 dB | ss_hot | met, estimate, extracted core |
-| Alias above the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.85, 27.83 dB | ff_cold | met, extracted core |
-| Alias below the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.11, 27.86 dB | ff_cold | met, extracted core |
-| Model alias against the transistors', above the LO (project rows) | at most 1 dB | 1.02, 2.70 dB | ff_cold | open |
-| Model alias against the transistors', below the LO (project rows) | at most 1 dB | 1.10, 2.51 dB | ff_cold | open |
+| Alias above the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.86, 27.82 dB | ff_cold | met, extracted core |
+| Alias below the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.09, 27.87 dB | ff_cold | met, extracted core |
+| Model alias against the transistors', above the LO (project rows) | at most 1 dB | 0.23, 0.25 dB | ff_cold | met, model and extracted core |
+| Model alias against the transistors', below the LO (project rows) | at most 1 dB | 0.17, 0.45 dB | ff_cold | met, model and extracted core |
 | Input return loss, 2.4 and 1.2 GHz (project rows) | at least 10 dB | 10.07, 14.97 dB | ff_cold | met, schematic |
 | Follower current source Vds in the whole-mixer run (project row) | at least 0.3 V | 0.309 V | ss_cold | met, extracted core |
-| Output hold after adc_clk rises, both ranges (project row) | at least 100 ps | 44.9 ps | ss_cold | open, extracted core |
+| Output hold after adc_clk rises, both ranges (project row) | at least 100 ps | 212 ps | ss_hot | met, extracted core |
 | Charge lost per LO cycle (project row) | at most 2.7 % | 3.13 % | ff_cold | open, extracted core |
 
 The four planted faults of signoff/sakmix.toml and the layout fault of signoff/sakmix_core.toml are caught: a decimal slip in the transconductor's cascode bias (gm saturation margin), Cc's bottom-plate estimate entered in the wrong unit (the model's alias row, through the parameters the model bench extracts), a reset strap on the read line in the layout (LVS), and a first slot one clock short in the sequencer (the sequencer bench). `doc/datasheet.rst` gives every row at every corner.
