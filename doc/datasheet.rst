@@ -85,9 +85,9 @@ The first 16 output samples after reset are settling.
 The RF input is terminated by the rppd shunt in parallel with the
 transconductor's gates. Its return loss is held by the rows return_loss_high
 (2.4 GHz) and return_loss_low (1.2 GHz), at least 10 dB at every corner
-(``benches/gm.sp``, schematic; the Performance section gives the figures). The port voltage is 0.34 to 0.38 of the source EMF
-at 2.4 GHz and 0.41 to 0.45 at 1.2 GHz over the corners (AC runs of the model
-bench in the CI run of commit 51a6f57, schematic).
+(``benches/gm.sp``, schematic; the Performance section gives the figures). The port voltage is 0.44 to 0.48 of the source EMF
+at 2.4 GHz and 0.46 to 0.50 at 1.2 GHz over the corners (AC runs of the model
+bench in the CI run of commit 9b43f0a, schematic).
 
 Output timing
 -------------
@@ -246,19 +246,15 @@ Curves
 .. image:: gain_lo.png
 
 Gain against LO frequency in both ranges, from the model with the parameters
-that the model bench made at tt in the CI run of commit 51a6f57, on the
-earlier two-half design. The four model plots have not been redrawn for the
-revised design.
+that the model bench made at tt in the CI run of commit 9b43f0a.
 
 .. image:: alias_offset.png
 
 Gain across the output band, and the rejection of each alias at fLO plus and
-minus multiples of fout, from the same parameters. The alias one output rate
-below the LO (fLO - fout + fout/32) is the weakest in the model: ``make
-model-alias`` (commit 85725c6, earlier design) put it 22.7 to 24.0 dB below
-the wanted tone in the high range and 24.4 to 24.8 dB in the low range over
-the corners. Project rows now hold it on transistors (26.11 and 27.86 dB at
-ff_cold in the run above).
+minus multiples of fout, from the same parameters. The aliases one output
+rate above and below the LO (k = 1 and k = -1) are the weakest, 27.2 to
+28.6 dB at tt, and project rows hold both on transistors (26.09 and 27.87 dB
+below the LO at ff_cold in the run above).
 
 .. image:: iip3.png
 
@@ -267,8 +263,9 @@ intercept is extrapolated from.
 
 .. image:: spur.png
 
-The output spectrum of the high range with the Cr values of the first mismatch
-sample of the spur bench, with the rotation-pattern spurs marked.
+The output spectrum of the high range with the Cr values and read gains of
+the first mismatch sample of the spur bench in the same CI run, with the
+rotation-pattern spurs marked.
 ``doc/model_plots.py`` draws these four plots.
 
 .. image:: conversion_tt.png
@@ -278,7 +275,7 @@ tone 1/32 of the output rate above the LO at the RF port, on transistors with
 the core extracted. The shaded record is the one the gain is fitted over.
 ``doc/plots.py`` draws it from the waveforms of the conversion bench.
 The waveforms come from the conversion bench at tt in the CI run of commit
-51a6f57, on the earlier two-half design.
+9b43f0a.
 
 Sequencer
 ---------
