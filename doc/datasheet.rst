@@ -158,9 +158,9 @@ up to 1.43 dB below the transistors (high range above the LO, ss_cold), so it
 errs toward less rejection there. Every transistor alias holds the 25 dB of the
 specification, the lowest 26.09 dB below the LO in the high range at ff_cold,
 and 27 dB everywhere but at ff_cold in the high range. The model's 1 dB
-compression lay at -19.1 to -19.4 dBm a tone in the high range and -25.6 to
--26.3 dBm in the low range on the earlier design (``make model-iip3``, commit
-85725c6).
+compression lies at -19.3 to -19.8 dBm a tone in the high range and -24.9 to
+-25.9 dBm in the low range (``make model-iip3``, commit 06d2bb1,
+``doc/records/model-iip3.txt``).
 
 The analog blocks draw 8.15 mW at tt in the high range and the sequencer
 0.47 mW (the flow's report at the typical library), 8.62 mW in all against

@@ -49,7 +49,7 @@ Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone
 
 The four planted faults of signoff/sakmix.toml and the layout fault of signoff/sakmix_core.toml are caught: a decimal slip in the transconductor's cascode bias (gm saturation margin), Cc's bottom-plate estimate entered in the wrong unit (the model's alias row, through the parameters the model bench extracts), a reset strap on the read line in the layout (LVS), and a first slot one clock short in the sequencer (the sequencer bench). `doc/datasheet.rst` gives every row at every corner.
 
-`make alias` runs the wanted and alias tones on transistors, above and below the LO, at all four corners (CI runs them at ff_cold inside the conversion bench). Its record in doc/records/alias.txt, made on commit 8ff1c73 (the revised design before the core's control lines were grouped by capacitor), gives 26.88 to 29.95 dB (high range) and 27.83 to 31.25 dB (low range) above the LO, and 26.15 to 28.75 dB and 27.86 to 30.10 dB below it, the lowest of each at ff_cold, all on transistors with the core extracted. `make model-iip3` and `make model-alias` keep the model's full sweeps in doc/records, from the earlier two-half design and an earlier model, and `make crossed` (doc/crossed.rst) runs the block benches at the crossed corners of the specification's ranges.
+`make alias` runs the wanted and alias tones on transistors, above and below the LO, at all four corners (CI runs them at ff_cold inside the conversion bench). Its record in doc/records/alias.txt, made on commit 8ff1c73 (the revised design before the core's control lines were grouped by capacitor), gives 26.88 to 29.95 dB (high range) and 27.83 to 31.25 dB (low range) above the LO, and 26.15 to 28.75 dB and 27.86 to 30.10 dB below it, the lowest of each at ff_cold, all on transistors with the core extracted. `make model-iip3` and `make model-alias` keep the model's full sweeps in doc/records (commits 06d2bb1 and f38e980), with the model's 1 dB compression at -19.3 to -19.8 dBm a tone (high range) and -24.9 to -25.9 dBm (low range), and `make crossed` (doc/crossed.rst) runs the block benches at the crossed corners of the specification's ranges.
 
 ## Use
 
