@@ -11,6 +11,8 @@ import sys
 
 import numpy
 
+import gainfit
+
 RANGES = {"high": (2.4e9, 8, 1), "low": (1.2e9, 4, 0)}
 VCM = 0.35
 # ngspice reports these and carries on, so the run would look complete
@@ -877,25 +879,16 @@ def read_transfer(folder, capacitor):
     return gains, memories
 
 
-def crossing_times(time, value, level, rising):
-    """Instants at which value crosses level in one direction, by linear interpolation."""
-    before, after = value[:-1] - level, value[1:] - level
-    index = numpy.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
-    share = before[index] / (before[index] - after[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def sampling_delay(waves, vdd, lo_hz, ratio, start):
     """Mean delay in seconds from the rising crossing of the + gate over the - gate to each BPV fall after start,
     and the spread of those delays. Every BPV fall must find an LO crossing within the period and a half before it."""
     period = 1 / lo_hz
     time = waves["time"]
-    rises = crossing_times(time, waves["gate_p"] - waves["gate_n"], 0.0, True)
+    rises = gainfit.rising_edges(time, waves["gate_p"] - waves["gate_n"], 0.0)
+    every = [gainfit.rising_edges(time, -waves[f"bpv{k}"], -vdd / 2) for k in range(4)]
     delays = []
-    for k in range(4):
-        falls = crossing_times(time, waves[f"bpv{k}"], vdd / 2, False)
-        falls = falls[falls > start]
-        for fall in falls:
+    for k, falls in enumerate(every):
+        for fall in falls[falls > start]:
             earlier = rises[(rises <= fall) & (rises > fall - 1.5 * period)]
             if len(earlier) == 0:
                 raise ParamsError(f"BPV {k} falls at {fall * 1e9:.4g} ns with no rising LO crossing in the period before it")
@@ -906,7 +899,7 @@ def sampling_delay(waves, vdd, lo_hz, ratio, start):
     # a spread near a whole period means the falls straddle an LO crossing
     if spread > 0.1 * period:
         raise ParamsError(f"the BPV falls spread over {spread * 1e12:.1f} ps against the LO, more than a tenth of its period")
-    gaps = numpy.diff(numpy.sort(numpy.concatenate([crossing_times(time, waves[f"bpv{k}"], vdd / 2, False) for k in range(4)])))
+    gaps = numpy.diff(numpy.sort(numpy.concatenate(every)))
     slot = ratio * period
     if numpy.any(numpy.abs(gaps[-TIMING_SLOTS:] - slot) > 0.1 * period):
         raise ParamsError(f"the BPV falls are not one slot ({slot * 1e9:.4g} ns) apart")
