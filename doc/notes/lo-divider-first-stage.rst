@@ -42,3 +42,10 @@ two.
 The ratios come from ``signoff sim benches/crossed.toml divider --corner
 ss_cold --at flo=...`` on the schematic, and the lo_clk swing from a copy of
 the same deck with its waveforms saved.
+
+The LO buffer has changed since (a balanced taper and a partly resistive
+release delay, ``doc/notes/lo-overlap-slow-corners.rst``). On commit 77c8f02
+the same command with ``--at flo=3.6g`` gives a ratio of 4.0001 at tt, but at
+ss_cold and ss_hot clk has no rising edge in the last 50 ns of the run, so the
+bench's measures fail. The lo_clk swing was not saved in these runs, and the
+fix is still open.
