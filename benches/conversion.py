@@ -1,5 +1,6 @@
 """Conversion gain, alias rejection and output hold time of the whole mixer in both ranges, from transistor-level
-transients, against the real-number model with parameters from this corner's block simulations."""
+transients, against the real-number model with parameters from this corner's block simulations and its sampling
+instant from the same transients."""
 
 import concurrent.futures
 import os
@@ -10,15 +11,18 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gainfit  # noqa: E402
 import model_figures  # noqa: E402
+import params  # noqa: E402
 from params import RANGES, first_failure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the alias tones sit one output rate above and below the wanted one and fold onto the same output frequency
 RUNS = {"high": ("high", 0), "low": ("low", 0), "alias_high": ("high", 1), "alias_low": ("low", 1),
         "below_high": ("high", -1), "below_low": ("low", -1)}
 SETTLE, RECORD = 16, 32
 RELEASE_NS = 10.0
 PORT_EMF = 10e-3
+COMMENT = """* reltol 1e-3 halves the run and moved the tt high-range gain by 0.13 dB against 1e-4
+* klu solves the same steps as the default solver, about 8 % faster
+"""
 # the output counts as held until it has moved by this share of the record's largest sample
 HOLD_SHARE = 1e-3
 
@@ -37,54 +41,23 @@ def rf_frequency(run):
     return lo_hz + (folds + 1 / RECORD) * lo_hz / ratio
 
 
-def deck(run, header, netlist, vdd):
-    name = RUNS[run][0]
+def deck(run, header, netlist):
+    """The whole-mixer transient of one run; the wanted-tone runs also write the LO gates and BPV lines, from which
+    the model takes its sampling instant."""
+    name, folds = RUNS[run]
     lo_hz, ratio, range_hi = RANGES[name]
-    rf_hz = rf_frequency(run)
     slot_ns = ratio / lo_hz * 1e9
     stop_ns = RELEASE_NS + (SETTLE + RECORD + 3) * slot_ns
-    top = (ROOT / "spice" / "sakmix.spice").read_text().replace("$ROOT", str(ROOT))
-    return f"""* sakmix conversion, {run.replace("_", " ")} run
-.include "{header}"
-.include "{netlist}"
-{top}
-* reltol 1e-3 halves the run and moved the tt high-range gain by 0.13 dB against 1e-4
-* klu solves the same steps as the default solver, about 8 % faster
-.option method=gear reltol=1e-3 klu
-
-* bench
-vsup vdd 0 {{vdd}}
-vrf rf_src 0 sin(0 {PORT_EMF} {rf_hz})
-rrf rf_src rf_in 50
-vlo lo_src 0 pulse(0 {{vdd}} 0 30p 30p {0.5 / lo_hz - 30e-12} {1 / lo_hz})
-rlo lo_src lo_in 50
-ibias vdd ibias 50u
-vcms vcm_src 0 0.35
-rcms vcm_src vcm 10
-vrange range_hi 0 {vdd * range_hi}
-vrst rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})
-xdut rf_in lo_in ibias vcm range_hi rst_n out_p out_n adc_clk vdd 0 sakmix
-cadcp out_p 0 0.5p
-cadcn out_n 0 0.5p
-cclk adc_clk 0 20f
-
-.save v(out_p) v(out_n) v(adc_clk) v(rf_in)
-.control
-* xspice devices would otherwise force trtol to 1 and triple the number of steps
-set xtrtol=7
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2p {stop_ns}n 0 10p
-wrdata {run}.dat v(rf_in) v(out_p) v(out_n) v(adc_clk)
-.endc
-.end
-"""
+    columns = {vector: vector for vector in ("v(rf_in)", "v(out_p)", "v(out_n)", "v(adc_clk)")}
+    if folds == 0:
+        columns.update(params.INSTANTS)
+    return params.mixer_deck(f"sakmix conversion, {run.replace('_', ' ')} run", header, netlist, lo_hz, range_hi,
+                             (PORT_EMF, rf_frequency(run)), RELEASE_NS, stop_ns, 10, f"{run}.dat", columns, COMMENT)
 
 
-def simulate(name, folder, header, netlist, vdd):
+def simulate(name, folder, header, netlist):
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, header, netlist, vdd))
+    path.write_text(deck(name, header, netlist))
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     failure = first_failure((folder / f"{name}.log").read_text(errors="replace"))
@@ -93,6 +66,13 @@ def simulate(name, folder, header, netlist, vdd):
     if done.returncode:
         raise gainfit.FitError(f"{name} run: ngspice exited with {done.returncode} (see {folder / name}.log)")
     return folder / f"{name}.dat"
+
+
+def sampling_instant(path, name, vdd):
+    """The model's sampling instant, from the BPV falls of a wanted-tone run over its record."""
+    lo_hz, ratio, _ = RANGES[name]
+    start = (RELEASE_NS + SETTLE * ratio / lo_hz * 1e9) * 1e-9
+    return params.sampling_delay(params.read_waves(path, list(params.INSTANTS)), vdd, lo_hz, ratio, start)
 
 
 def released(path):
@@ -137,9 +117,15 @@ def main(arguments):
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = gainfit.number(environment("SIGNOFF_VDD"))
         with concurrent.futures.ThreadPoolExecutor(len(runs) + 1) as pool:
-            blocks = pool.submit(model_figures.corner_parameters, folder)
-            files = dict(zip(runs, pool.map(lambda run: simulate(run, folder, header, netlist, vdd), runs)))
+            blocks = pool.submit(model_figures.corner_parameters, folder, sampling="caller")
+            files = dict(zip(runs, pool.map(lambda run: simulate(run, folder, header, netlist), runs)))
             parameters = blocks.result()
+        for name in RANGES:
+            delay, spread = sampling_instant(files[name], name, vdd)
+            parameters["ranges"][name]["sample_delay_s"] = delay
+            print(f"sample_delay_{name}_ps = {delay * 1e12:.4f}")
+            print(f"sample_spread_{name}_ps = {spread * 1e12:.4f}")
+        params.write_parameters(folder, parameters)
         gains = {}
         for run, path in files.items():
             gains[run], phasor = measure(run, path, vdd)

@@ -10,37 +10,45 @@ class FitError(Exception):
     pass
 
 
-def read_waveforms(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, names, error=FitError):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name; a file that cannot
+    be read whole raises error."""
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read waveform file {path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
     if not lines:
-        raise FitError(f"waveform file {path} is empty")
+        raise error(f"{path} is empty")
     header = [word.lower() for word in lines[0].split()]
-    wanted = ["time", *(name.lower() for name in names)]
-    missing = [name for name in wanted if name not in header]
+    missing = [name for name in names if name.lower() not in header]
     if missing:
-        raise FitError(f"waveform file {path} has no column {', '.join(missing)} (it has {', '.join(header) or 'none'})")
+        raise error(f"{path} has no column {', '.join(missing)} (it has {', '.join(header) or 'none'})")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != len(header):
-            raise FitError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
+            raise error(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    if len(rows) < 2:
-        raise FitError(f"waveform file {path} holds fewer than two points")
+            raise error(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if not rows:
+        raise error(f"{path} holds no values")
     table = numpy.array(rows)
     if not numpy.all(numpy.isfinite(table)):
-        raise FitError(f"waveform file {path} holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise error(f"{path} holds a value that is not finite")
+    return {name: table[:, header.index(name.lower())] for name in names}
+
+
+def read_waveforms(path, names):
+    """Transient columns of a wrdata file by name, with its time scale, which must rise."""
+    waves = read_table(path, ["time", *(name.lower() for name in names)])
+    if len(waves["time"]) < 2:
+        raise FitError(f"waveform file {path} holds fewer than two points")
+    if numpy.any(numpy.diff(waves["time"]) <= 0):
         raise FitError(f"waveform file {path} has time points out of order")
-    return {name: table[:, header.index(name)] for name in wanted}
+    return waves
 
 
 def rising_edges(time, value, level):

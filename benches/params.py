@@ -18,7 +18,8 @@ VCM = 0.35
 # ngspice reports these and carries on, so the run would look complete
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|cannot open|failed to load|"
                       r"unable to find definition|could not find|no such (vector|file)|doanalyses:", re.I)
-PARALLEL = 2
+# block simulations of one extraction that run at once, each on one thread
+PARALLEL = 4
 
 # transconductor sweep
 # port amplitudes at 2.4 GHz, scaled with the LO because x swings as Gm vin / (2 pi fLO Cx) and sets the
@@ -59,6 +60,10 @@ TIMING_RELEASE_NS = 3.0
 TIMING_SKIP_SLOTS = 2
 TIMING_SLOTS = 2
 TOP = pathlib.Path(__file__).resolve().parent.parent / "spice" / "sakmix.spice"
+# where the model's sampling instant comes from: "runs", the two short whole-mixer runs above; "lo", the rising LO
+# crossing itself, for a figure that the instant moves by far less than its margin (the rotation spur); "caller",
+# left for the calling bench to measure on its own whole-mixer runs and set
+SAMPLING = ("runs", "lo", "caller")
 
 # stacked read of each capacitor: samples of both signs on Y, then the bus lifted
 READ_SAMPLE = 0.02
@@ -68,6 +73,17 @@ READ_EDGE_NS = 0.03
 READ_TIMES_NS = (0.3, 0.5, 0.7, 4.03)
 
 
+# supplies of the core decks, with the LO switches off and the RF port on its 50 ohm source alone
+STILL = f"""vsup vdd 0 {{vdd}}
+vcm vcm 0 {VCM}
+ibias vdd ibias 50u
+vrf rf_src 0 0
+rrf rf_src rf_in 50
+vrange range_hi 0 {{vdd}}
+vlop lop 0 0
+vlon lon 0 0"""
+
+
 class ParamsError(Exception):
     pass
 
@@ -75,33 +91,8 @@ class ParamsError(Exception):
 # reading simulator output
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise ParamsError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise ParamsError(f"{path} has no column {', '.join(missing)} (it has {', '.join(header) or 'none'})")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise ParamsError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ParamsError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    if not rows:
-        raise ParamsError(f"{path} holds no values")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise ParamsError(f"{path} holds a value that is not finite")
-    return {name: table[:, header.index(name.lower())] for name in names}
+    """Columns of an ngspice wrdata file by name."""
+    return gainfit.read_table(path, names, ParamsError)
 
 
 def read_waves(path, names):
@@ -604,14 +595,7 @@ wrdata core_ron_{path}.dat gate probe drop current""")
 .include "{header}"
 .include "{netlist}"
 
-vsup vdd 0 {{vdd}}
-vcm vcm 0 {VCM}
-ibias vdd ibias 50u
-vrf rf_src 0 0
-rrf rf_src rf_in 50
-vrange range_hi 0 {{vdd}}
-vlop lop 0 0
-vlon lon 0 0
+{STILL}
 {controls}
 
 * x' and both read buses held by the probes
@@ -651,48 +635,66 @@ alter vrst0 dc = {vdd:.6g}
 """
 
 
-def timing_deck(run, header, netlist, lo_hz, ratio, range_hi):
-    """The whole mixer with its RF port on the 50 ohm source alone, for the instants at which the LO switch
-    gates cross and at which each BPV falls."""
-    slot_ns = ratio / lo_hz * 1e9
-    stop_ns = TIMING_RELEASE_NS + (TIMING_SKIP_SLOTS + TIMING_SLOTS + 1) * slot_ns
+def mixer_deck(title, header, netlist, lo_hz, range_hi, rf, release_ns, stop_ns, max_step_ps, data, columns, comment="",
+               lo_format=""):
+    """The whole mixer as the benches drive it: its RF port on a 50 ohm source of the sine rf = (emf, hz), or of
+    none, the LO from a 50 ohm source with 30 ps edges, reset released at release_ns, and the ADC's loads on the
+    outputs; columns maps the names written to data to the vectors they are, and lo_format formats the LO's times."""
     top = TOP.read_text().replace("$ROOT", str(TOP.parent.parent))
-    bpv = " ".join(f"v(xdut.bpv{k})" for k in range(4))
-    return f"""* sakmix parameters, sampling instant, {run.replace("_", " ")}
+    width, period = format(0.5 / lo_hz - 30e-12, lo_format), format(1 / lo_hz, lo_format)
+    source = f"sin(0 {rf[0]} {rf[1]})" if rf else "0"
+    saves = " ".join(dict.fromkeys(vector for vector in columns.values() if vector.startswith("v(")))
+    lets = "\n".join(f"let {name} = {vector}" for name, vector in columns.items() if name != vector)
+    return f"""* {title}
 .include "{header}"
 .include "{netlist}"
 {top}
-.option method=gear reltol=1e-3 klu
+{comment}.option method=gear reltol=1e-3 klu
 
+* bench
 vsup vdd 0 {{vdd}}
-vrf rf_src 0 0
+vrf rf_src 0 {source}
 rrf rf_src rf_in 50
-vlo lo_src 0 pulse(0 {{vdd}} 0 30p 30p {0.5 / lo_hz - 30e-12:.6e} {1 / lo_hz:.6e})
+vlo lo_src 0 pulse(0 {{vdd}} 0 30p 30p {width} {period})
 rlo lo_src lo_in 50
 ibias vdd ibias 50u
 vcms vcm_src 0 {VCM}
 rcms vcm_src vcm 10
 vrange range_hi 0 {{{range_hi}*vdd}}
-vrst rst_n 0 pwl(0 0 {TIMING_RELEASE_NS}n 0 {TIMING_RELEASE_NS + 0.1}n {{vdd}})
+vrst rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1}n {{vdd}})
 xdut rf_in lo_in ibias vcm range_hi rst_n out_p out_n adc_clk vdd 0 sakmix
 cadcp out_p 0 {ADC_F:g}
 cadcn out_n 0 {ADC_F:g}
 cclk adc_clk 0 20f
 
-.save v(xdut.lop) v(xdut.lon) {bpv}
+.save {saves}
 .control
+* xspice devices would otherwise force trtol to 1 and triple the number of steps
 set xtrtol=7
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop_ns:.6g}n 0 5p
-let gate_p = v(xdut.lop)
-let gate_n = v(xdut.lon)
-{chr(10).join(f"let bpv{k} = v(xdut.bpv{k})" for k in range(4))}
-wrdata {run}.dat gate_p gate_n bpv0 bpv1 bpv2 bpv3
+tran 2p {stop_ns:.6g}n 0 {max_step_ps}p
+{lets}
+wrdata {data} {" ".join(columns)}
 .endc
 .end
 """
+
+
+# the LO switch gates and the BPV lines, from which sampling_delay() finds the sampling instant
+INSTANTS = {"gate_p": "v(xdut.lop)", "gate_n": "v(xdut.lon)", **{f"bpv{k}": f"v(xdut.bpv{k})" for k in range(4)}}
+
+
+def timing_deck(run, header, netlist, lo_hz, ratio, range_hi):
+    """The whole mixer with its RF port on the 50 ohm source alone, for the instants at which the LO switch
+    gates cross and at which each BPV falls."""
+    slot_ns = ratio / lo_hz * 1e9
+    stop_ns = TIMING_RELEASE_NS + (TIMING_SKIP_SLOTS + TIMING_SLOTS + 1) * slot_ns
+    # the LO's times keep seven digits here: with the whole double, the low range at tt stopped on a time step too
+    # small at an LO edge 11 ns into the run
+    return mixer_deck(f"sakmix parameters, sampling instant, {run.replace('_', ' ')}", header, netlist, lo_hz,
+                      range_hi, None, TIMING_RELEASE_NS, stop_ns, 5, f"{run}.dat", INSTANTS, lo_format=".6e")
 
 
 def read_deck(header, netlist, vdd, capacitor):
@@ -730,14 +732,7 @@ wrdata read{capacitor}_{name}.dat v(xcore.yp) v(xcore.yn) v(read_p) v(read_n)"""
 .include "{netlist}"
 
 .param sample_p=0 sample_n=0 bus=0.15
-vsup vdd 0 {{vdd}}
-vcm vcm 0 {VCM}
-ibias vdd ibias 50u
-vrf rf_src 0 0
-rrf rf_src rf_in 50
-vrange range_hi 0 {{vdd}}
-vlop lop 0 0
-vlon lon 0 0
+{STILL}
 vxp xp 0 {VCM}
 {newline.join(controls)}
 xgm rf_in xgm_out ibias vbn vdd 0 sakmix_gm
@@ -921,13 +916,18 @@ def ron_at(sweeps, level):
     return values
 
 
-def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
-    """Runs the block simulations in folder and returns the model's parameter dictionary for the corner."""
+def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None, sampling="runs"):
+    """Runs the block simulations in folder and returns the model's parameter dictionary for the corner, with the
+    sampling instant as SAMPLING says for the value of sampling."""
     folder = pathlib.Path(folder)
     unknown = [name for name in ranges if name not in RANGES]
     if unknown or not ranges:
         raise ParamsError(f"unknown range {', '.join(unknown) or '(none given)'}; the ranges are {', '.join(RANGES)}")
-    decks, windows = {}, {}
+    if sampling not in SAMPLING:
+        raise ParamsError(f"unknown sampling instant '{sampling}'; it is one of {', '.join(SAMPLING)}")
+    # the sampling-instant runs take the longest, so they start first
+    decks = {f"timing_{name}": "" for name in ranges} if sampling == "runs" else {}
+    windows = {}
     for name in ranges:
         lo_hz, _, range_hi = RANGES[name]
         decks[f"leak_{name}"] = leak_deck(f"leak_{name}", header, netlist, lo_hz, range_hi)
@@ -936,17 +936,18 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
         decks[f"gm_{name}"], windows[name] = gm_deck(f"gm_{name}", header, netlist, lo_hz, fit_ports, FIT_SWING, -1)
         decks[f"gm_{name}_check"], windows[f"{name}_check"] = gm_deck(f"gm_{name}_check", header, netlist, lo_hz,
                                                                          check_ports, CHECK_SWING, 1)
-    try:
-        cells = pathlib.Path(netlist).read_text(errors="replace").lower()
-    except OSError as error:
-        raise ParamsError(f"cannot read the netlist {netlist}: {error.strerror}") from None
-    missing = [cell for cell in ("sakmix_retime", "sg13g2_buf_1") if f".subckt {cell} " not in cells]
-    if missing:
-        raise ParamsError(f"the netlist lacks {', '.join(missing)}, which the sampling-instant run needs; "
-                          "the bench must list them among its cells")
-    for name in ranges:
-        lo_hz, ratio, range_hi = RANGES[name]
-        decks[f"timing_{name}"] = timing_deck(f"timing_{name}", header, netlist, lo_hz, ratio, range_hi)
+    if sampling == "runs":
+        try:
+            cells = pathlib.Path(netlist).read_text(errors="replace").lower()
+        except OSError as error:
+            raise ParamsError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+        missing = [cell for cell in ("sakmix_retime", "sg13g2_buf_1") if f".subckt {cell} " not in cells]
+        if missing:
+            raise ParamsError(f"the netlist lacks {', '.join(missing)}, which the sampling-instant run needs; "
+                              "the bench must list them among its cells")
+        for name in ranges:
+            lo_hz, ratio, range_hi = RANGES[name]
+            decks[f"timing_{name}"] = timing_deck(f"timing_{name}", header, netlist, lo_hz, ratio, range_hi)
     decks["core"] = core_deck(header, netlist, vdd)
     for capacitor in range(4):
         decks[f"read{capacitor}"] = read_deck(header, netlist, vdd, capacitor)
@@ -957,7 +958,7 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
     blocks = core(folder)
     transfers = [read_transfer(folder, capacitor) for capacitor in range(4)]
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd,
-                  "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")), "ranges": {}}
+                  "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")), "sampling": sampling, "ranges": {}}
     extra = {"cpu_s": cpu}
     for name in ranges:
         lo_hz, ratio, _ = RANGES[name]
@@ -965,14 +966,18 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None):
         shunt = leak(folder, f"leak_{name}", lo_hz)
         held_f = float(numpy.mean([blocks["ch_f"][path] + blocks["cr_f"][path][0] for path in range(2)]))
         cp_f = cp_from_decay(shunt["lambda"], held_f, lo_hz, shunt["rp_ohm"])
-        timing = read_waves(folder / f"timing_{name}.dat", ["gate_p", "gate_n", "bpv0", "bpv1", "bpv2", "bpv3"])
-        start = (TIMING_RELEASE_NS + TIMING_SKIP_SLOTS * ratio / lo_hz * 1e9) * 1e-9
-        sample_delay, sample_spread = sampling_delay(timing, vdd, lo_hz, ratio, start)
         parameters["ranges"][name] = {
             "lo_hz": lo_hz, "n": ratio,
             "gm": {key: fit[key] for key in ("in_scale", "x_scale", "coefficients", "delay_s", "vin_span", "vx_span")},
-            "rp_ohm": shunt["rp_ohm"], "cp_f": cp_f, "port_ratio": fit["port_ratio"], "sample_delay_s": sample_delay}
-        extra[name] = {"fit": fit, "leak": shunt, "sample_spread_s": sample_spread}
+            "rp_ohm": shunt["rp_ohm"], "cp_f": cp_f, "port_ratio": fit["port_ratio"]}
+        extra[name] = {"fit": fit, "leak": shunt}
+        if sampling == "runs":
+            timing = read_waves(folder / f"timing_{name}.dat", list(INSTANTS))
+            start = (TIMING_RELEASE_NS + TIMING_SKIP_SLOTS * ratio / lo_hz * 1e9) * 1e-9
+            parameters["ranges"][name]["sample_delay_s"], extra[name]["sample_spread_s"] = \
+                sampling_delay(timing, vdd, lo_hz, ratio, start)
+        elif sampling == "lo":
+            parameters["ranges"][name]["sample_delay_s"] = 0.0
     level_range = "high" if "high" in ranges else ranges[0]
     gate = extra[level_range]["leak"]["gate_v"]
     rons = ron_at(blocks["ron_sweeps"], gate)
@@ -1002,9 +1007,11 @@ def figures(parameters, extra):
                 lines.append((f"gm_{name}_c{j}{k}", value))
         lines += [(f"rp_{name}_ohm", band["rp_ohm"]), (f"cp_{name}_f", band["cp_f"]), (f"cp_{name}_ff", band["cp_f"] * 1e15),
                   (f"cp_probe_{name}_ff", shunt["probe_f"] * 1e15), (f"lambda_{name}_pct", shunt["lambda"] * 100),
-                  (f"port_ratio_{name}", band["port_ratio"]),
-                  (f"sample_delay_{name}_ps", band["sample_delay_s"] * 1e12),
-                  (f"sample_spread_{name}_ps", extra[name]["sample_spread_s"] * 1e12)]
+                  (f"port_ratio_{name}", band["port_ratio"])]
+        if "sample_delay_s" in band:
+            lines.append((f"sample_delay_{name}_ps", band["sample_delay_s"] * 1e12))
+        if "sample_spread_s" in extra[name]:
+            lines.append((f"sample_spread_{name}_ps", extra[name]["sample_spread_s"] * 1e12))
         at_lo, at_tone = closed_form_gain(parameters, name)
         lines += [(f"estimate_{name}_lo_db", at_lo), (f"estimate_{name}_db", at_tone)]
     for path, sign in enumerate("pn"):
@@ -1029,15 +1036,21 @@ def environment(name):
     return value
 
 
-def from_environment(folder, ranges=tuple(RANGES), report=None):
-    """The parameters at the corner that signoff's environment names, also written to params.json in folder."""
+def write_parameters(folder, parameters):
+    (pathlib.Path(folder) / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def from_environment(folder, ranges=tuple(RANGES), report=None, sampling="runs"):
+    """The parameters at the corner that signoff's environment names, also written to params.json in folder unless
+    the calling bench still has the sampling instant to set."""
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     try:
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise ParamsError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
-    parameters = extract(folder, header, netlist, vdd, ranges, report=report)
-    (pathlib.Path(folder) / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    parameters = extract(folder, header, netlist, vdd, ranges, report=report, sampling=sampling)
+    if sampling != "caller":
+        write_parameters(folder, parameters)
     return parameters
 
 

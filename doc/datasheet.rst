@@ -214,9 +214,12 @@ capacitor's read gain and the share of the bus's last level that its read
 keeps, from stacked-read transients of the extracted core with the followers
 attached, ron from a sweep of the LO switch, the follower's gain, the series
 resistance of each Cr from the admittance at X' at 200 MHz with the LO switch
-on, and the sampling instant of each range from a 20 ns run of the whole mixer
-with no RF, as the mean delay from the rising crossing of the LO gates to each
-BPV fall.
+on, and the sampling instant of each range as the mean delay from the rising
+crossing of the LO gates to each BPV fall. The model bench and the sweeps take
+that delay from a 20 ns run of the whole mixer with no RF, and the conversion
+bench from the 32 record slots of its own wanted-tone runs. The spur bench
+samples at the LO crossing itself, which moved the spur by at most 0.08 dB
+over the ten mismatch samples of CI on commit 9b43f0a.
 
 In-band IIP3 takes two tones at bins 8 and 9 of a 256-sample output record
 (fLO + 9.4 MHz and fLO + 10.5 MHz), whose third-order products fall at bins 7

@@ -1,6 +1,7 @@
 """Gain, alias, in-band IIP3 and rotation-spur runs of the real-number model for one corner's parameter file."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import pathlib
@@ -98,15 +99,21 @@ def spur_figure(runner, params, range_name):
     return level
 
 
+def range_figures(runner, params, range_name):
+    """The lines that figures() prints for one range."""
+    gain_db, rejection = alias_rejection(runner, params, range_name)
+    below = alias_rejection(runner, params, range_name, -1)[1]
+    iip3, tone_dbm = iip3_figure(runner, params, range_name)
+    return [f"gain_{range_name}_db = {gain_db:.4f}", f"alias_{range_name}_db = {rejection:.4f}",
+            f"alias_below_{range_name}_db = {below:.4f}", f"iip3_{range_name}_dbm = {iip3:.4f}",
+            f"iip3_{range_name}_from_dbm = {tone_dbm:.1f}"]
+
+
 def figures(runner, params, ranges):
-    for range_name in ranges:
-        gain_db, rejection = alias_rejection(runner, params, range_name)
-        print(f"gain_{range_name}_db = {gain_db:.4f}")
-        print(f"alias_{range_name}_db = {rejection:.4f}")
-        print(f"alias_below_{range_name}_db = {alias_rejection(runner, params, range_name, -1)[1]:.4f}")
-        iip3, tone_dbm = iip3_figure(runner, params, range_name)
-        print(f"iip3_{range_name}_dbm = {iip3:.4f}")
-        print(f"iip3_{range_name}_from_dbm = {tone_dbm:.1f}")
+    # the ranges run side by side, each in folders of its own, and print in the order given
+    with concurrent.futures.ThreadPoolExecutor(len(ranges)) as pool:
+        for lines in list(pool.map(lambda range_name: range_figures(runner, params, range_name), ranges)):
+            print("\n".join(lines))
 
 
 def spurs(runner, params, ranges):

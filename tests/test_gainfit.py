@@ -302,3 +302,53 @@ def test_source_headroom_without_enough_edges_fails():
     keep = waves["time"] < 30 * SLOT
     with pytest.raises(gainfit.FitError, match="adc_clk edges"):
         gainfit.source_headroom({key: value[keep] for key, value in waves.items()}, VDD)
+
+
+def test_only_the_wanted_tone_runs_write_the_sampling_instant():
+    import conversion
+    import params
+    for run, written in (("high", True), ("low", True), ("alias_high", False), ("below_low", False)):
+        text = conversion.deck(run, "h.spice", "n.spice")
+        assert ("gate_p gate_n bpv0" in text) == written, run
+        assert f"wrdata {run}.dat v(rf_in) v(out_p) v(out_n) v(adc_clk)" in text
+    assert "sin(0 0.01 " in conversion.deck("high", "h.spice", "n.spice")
+    assert set(params.INSTANTS) == {"gate_p", "gate_n", "bpv0", "bpv1", "bpv2", "bpv3"}
+
+
+def write_instants(path, waves):
+    names = list(waves)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*waves.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("delay", [140e-12, 770e-12])
+def test_sampling_instant_of_a_wanted_run_is_taken_over_its_record(tmp_path, delay):
+    import conversion
+    # BPV lines that fall `delay` after each rising LO crossing from the record's start, and 300 ps later before it,
+    # so that a record read from the wrong start would move the answer
+    lo_hz, ratio, _ = conversion.RANGES["low"]
+    period = 1 / lo_hz
+    slots = conversion.SETTLE + 4
+    start = conversion.RELEASE_NS * 1e-9
+    time = numpy.arange(0, start + (slots + 1) * ratio * period, period / 200)
+    gate = 0.75 + 0.6 * numpy.sin(2 * math.pi * lo_hz * time)
+    waves = {"time": time, "gate_p": gate, "gate_n": 1.5 - gate}
+    for k in range(4):
+        level = numpy.full(len(time), 1.2)
+        for slot in range(k, slots, 4):
+            shift = delay if slot >= conversion.SETTLE else delay - 300e-12
+            fall = start + slot * ratio * period + shift
+            level[(time > fall) & (time < fall + 1.5 * ratio * period)] = 0.0
+        waves[f"bpv{k}"] = level
+    write_instants(tmp_path / "low.dat", waves)
+    found, spread = conversion.sampling_instant(tmp_path / "low.dat", "low", 1.2)
+    assert found == pytest.approx(delay, abs=5e-12)
+    assert spread < 5e-12
+
+
+def test_sampling_instant_of_a_run_without_the_gates_fails(tmp_path):
+    import conversion
+    import params
+    (tmp_path / "high.dat").write_text("time v(out_p)\n0 0\n1e-9 0\n2e-9 0\n3e-9 0\n")
+    with pytest.raises(params.ParamsError, match="no column gate_p"):
+        conversion.sampling_instant(tmp_path / "high.dat", "high", 1.2)

@@ -496,3 +496,26 @@ def test_sampling_delay_of_a_drifting_edge_fails():
 def test_extract_without_the_retime_cell_fails(tmp_path):
     with pytest.raises(params.ParamsError, match="sakmix_retime"):
         params.extract(tmp_path, standin_header(tmp_path), STANDINS, 1.2)
+
+
+def test_extract_refuses_an_unknown_sampling_instant(tmp_path):
+    with pytest.raises(params.ParamsError, match="sampling instant 'edge'"):
+        params.extract(tmp_path, standin_header(tmp_path), STANDINS, 1.2, sampling="edge")
+
+
+def test_mixer_deck_writes_the_columns_it_is_given():
+    columns = {"v(out_p)": "v(out_p)", **params.INSTANTS}
+    text = params.mixer_deck("title", "h.spice", "n.spice", 1.2e9, 0, (10e-3, 1.25e9), 10.0, 150.0, 10, "run.dat", columns)
+    assert "vrf rf_src 0 sin(0 0.01 1250000000.0)" in text
+    assert "vrange range_hi 0 {0*vdd}" in text
+    assert "let bpv3 = v(xdut.bpv3)" in text and "let v(out_p)" not in text
+    assert ".save v(out_p) v(xdut.lop) v(xdut.lon) v(xdut.bpv0)" in text
+    assert "wrdata run.dat v(out_p) gate_p gate_n bpv0 bpv1 bpv2 bpv3" in text
+    assert "tran 2p 150n 0 10p" in text
+
+
+def test_timing_deck_has_no_rf_tone():
+    text = params.timing_deck("timing_high", "h.spice", "n.spice", 2.4e9, 8, 1)
+    assert "vrf rf_src 0 0\n" in text
+    assert "vrange range_hi 0 {1*vdd}" in text
+    assert "wrdata timing_high.dat gate_p gate_n bpv0 bpv1 bpv2 bpv3" in text

@@ -78,14 +78,53 @@ runs two 20 ns whole-mixer transients for it, 22 extractions in all. The
 fault on Cc's bottom plate reruns the model bench at all four corners, two at
 a time, after the spec phase, and took most of the 9 minutes.
 
+Where the time goes
+-------------------
+
+Single runs on commit 6178e5d, each alone on an idle machine through
+``signoff sim`` (CPU-seconds):
+
+=====================================  ====  =====  =====================
+Run                                    CPU   Runs   Share of CI's runs
+=====================================  ====  =====  =====================
+whole-mixer transient, high, tt        771   12     about 10 000
+parameter extraction, tt               359   22     about 7 900
+of it, the two sampling-instant runs   245   44     about 5 400
+retime bench, tt                       131   24     about 3 100
+lo bench, tt                           95    24     about 2 300
+leak bench, tt                         224   4      about 900
+startup bench, tt                      115   4      about 460
+=====================================  ====  =====  =====================
+
+In a 30 ns copy of the tt conversion deck, loading the devices took 127 of the
+142 seconds of the transient, and the matrix work the rest. The retime block
+holds 336 of the 633 transistors of a whole-mixer run.
+
+6. The conversion bench takes the model's sampling instant from its own
+   wanted-tone runs, and the spur bench samples at the LO crossing
+   (``doc/notes/model-sampling-instant.rst``), so only the model bench runs the
+   short whole-mixer runs: 8 of them in the spec phase instead of 36. An
+   extraction runs four block simulations at once, the sampling-instant runs
+   first, and the model bench runs its two ranges side by side. Alone on an
+   idle machine the spur bench took 65 s for one sample at tt and the model
+   bench 177 s at tt.
+
+A maximum step of 10 ps in the shooting runs of ``benches/lo_settle.inc``
+(2 ps today) took the lo bench from 93 to 76 CPU-seconds at ss_cold and moved
+the overlap by 0.04 ps, but the bench's own test case then settled the gate
+0.2 mV outside its 1 mV tolerance, so it was not taken.
+
 Still open
 ----------
 
-Under 30 minutes needs either fewer whole-mixer transients or cheaper ones.
-Each takes about 14 CPU-minutes at tt, and the specification fixes its length
-(16 slots of settling and 32 of record, in both ranges at every corner). The
-retime block holds about 330 of the transistors that every such run steps, so
-a leaner retime block, which its power budget also asks for, is the largest
-remaining saving. Trapezoidal integration cut a 40 ns transient by 23 % but
-moved the adc_clk edges by 2.5 ps, and was not taken. The row ``ci-time``
-stands in ``signoff/pending``.
+The twelve whole-mixer transients that the locked rows and the alias rows
+need take about 10 000 CPU-seconds, which alone fill 8 cores for 21 minutes,
+and the 48 runs of the retime and lo benches at the corners and the mismatch
+samples take another 11. The specification fixes a transient's length (16
+slots of settling and 32 of record, in both ranges at every corner), so under
+30 minutes needs a whole-mixer transient that costs far less. A leaner retime
+block, which its power budget also asks for, is the largest remaining saving.
+Trapezoidal integration cut a 40 ns transient by 23 % but moved the adc_clk
+edges by 2.5 ps, and a charge tolerance of 1e-13 C (1e-14 C by default) cut a
+30 ns copy of the tt conversion deck by 18 % but moved both outputs by 1 mV,
+so neither was taken. The row ``ci-time`` stands in ``signoff/pending``.

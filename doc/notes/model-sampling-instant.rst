@@ -164,3 +164,28 @@ At ff_cold the same runs gave sample_delay_s of 21.7 ps (high) and 647.8 ps
 (low) and cr_ohm of 16.7 ohm. The short run sees the BPV falls 3 ps later than
 the long scratch runs, while the coupled LO gates still settle, which moves
 the aliases by less than 0.05 dB.
+
+Sampling instant in the benches
+-------------------------------
+
+The two 20 ns runs of a parameter extraction took 245 of its 359 CPU-seconds
+when ``benches/params.py`` ran alone at tt through ``signoff sim`` on commit
+6178e5d, and CI made 22 extractions. Only the model bench and the sweeps of
+``benches/sweeps.toml`` still run them:
+
+- The conversion bench measures the delay over the 32 record slots of its own
+  wanted-tone transients, which save the LO gates and the BPV lines. In
+  ``signoff sim`` of the conversion bench at ff_cold (extracted core) it found
+  18.26 ps (high) and 644.48 ps (low), within 0.7 ps of each other over the
+  record and close to the long scratch runs above, and the four alias errors
+  came out 0.15 to 0.42 dB, against 0.17 to 0.45 dB with the short runs.
+- The spur bench samples at the LO crossing. On the parameter files of the ten
+  mismatch samples of CI on commit 9b43f0a, whose sampling instants lay 135 to
+  149 ps (high) and 762 to 776 ps (low) after the crossing, the model's spur
+  moved by at most 0.08 dB between the two, where the spur lies 14.5 dB or
+  more under its limit.
+
+The short runs keep the LO pulse's times to seven digits. With the whole
+double, the low-range run at tt stopped with a time step too small on an LO
+edge 10.86 ns into the run, while the conversion bench's long runs, which
+have always used the whole double, have not.
