@@ -47,7 +47,7 @@ gates at a level set by a diode-connected minimum-length device, so that the
 level tracks the switch threshold. The overlap is released through a partly
 resistive delay, which stretches less at the slow corners than an inverter
 delay does (19.4 ps at tt and 27.1 to 31.3 ps at ss_cold and ss_hot, lo bench
-in the CI run of commit 9b43f0a, schematic buffer with the extracted core as
+in the CI run of commit 7d5be8d, schematic buffer with the extracted core as
 its load). A TSPC divider derives the sequencer clock
 from the LO (fLO/4). The sequencer names the next capacitor one clock cycle
 ahead, and the retiming block registers it and makes the INT, BPV, RD and RST
@@ -87,7 +87,7 @@ transconductor's gates. Its return loss is held by the rows return_loss_high
 (2.4 GHz) and return_loss_low (1.2 GHz), at least 10 dB at every corner
 (``benches/gm.sp``, schematic; the Performance section gives the figures). The port voltage is 0.44 to 0.48 of the source EMF
 at 2.4 GHz and 0.46 to 0.50 at 1.2 GHz over the corners (AC runs of the model
-bench in the CI run of commit 9b43f0a, schematic).
+bench in the CI run of commit 7d5be8d, schematic).
 
 Output timing
 -------------
@@ -109,7 +109,7 @@ sample within that time of the edge it receives.
 Performance
 -----------
 
-The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit 9b43f0a, which ended in SIGNOFF OPEN with every failure
+The table comes from the ``signoff run`` of ``signoff/sakmix.toml`` inside ``.ci/run`` on a clean clone of commit 7d5be8d, which ended in SIGNOFF OPEN with every failure
 listed in ``signoff/pending``, and ``doc/performance.py`` writes it from that
 run's values. Min and Max span the four corners, or the mismatch samples where
 a row has them, and tt is the value at the typical corner (the worst one where a
@@ -152,7 +152,7 @@ IIP3, 1.2 GHz, model           -11.63 dBm  -12.09 dBm  -11.30 dBm  -11.90 dBm
 
 Rows without "model" come from transistors with the core extracted. The model
 lies within 0.39 dB of the transistors in gain (the worst in the low range at
-ss_cold), and within 0.45 dB of their four aliases at ff_cold, where the
+ss_cold), and within 0.42 dB of their four aliases at ff_cold, where the
 project rows hold it to 1 dB. Against the record at the other corners it lies
 up to 1.43 dB below the transistors (high range above the LO, ss_cold), so it
 errs toward less rejection there. Every transistor alias holds the 25 dB of the
@@ -249,7 +249,7 @@ Curves
 .. image:: gain_lo.png
 
 Gain against LO frequency in both ranges, from the model with the parameters
-that the model bench made at tt in the CI run of commit 9b43f0a.
+that the model bench made at tt in the CI run of commit 7d5be8d.
 
 .. image:: alias_offset.png
 
@@ -278,7 +278,7 @@ tone 1/32 of the output rate above the LO at the RF port, on transistors with
 the core extracted. The shaded record is the one the gain is fitted over.
 ``doc/plots.py`` draws it from the waveforms of the conversion bench.
 The waveforms come from the conversion bench at tt in the CI run of commit
-9b43f0a.
+7d5be8d.
 
 Sequencer
 ---------

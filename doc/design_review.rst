@@ -275,7 +275,7 @@ waveforms of that run. Figures in the last column name their run. Runs marked
      - The revision below. Rows alias_below_high_transistors and
        alias_below_low_transistors, and the model's alias below the LO
        against the transistors'.
-     - conversion bench at ff_cold (``--alias-at ff_cold``), ``make alias`` at all four corners. CI on commit 9b43f0a at ff_cold: 26.09 dB (high range) and 27.87 dB (low range), met, and the model within 0.17 and 0.45 dB of them, met. ``make alias`` on commit 8ff1c73: 26.15 to 28.75 dB (high range) and 27.86 to 30.10 dB (low range) over the four corners, all on transistors with the core extracted.
+     - conversion bench at ff_cold (``--alias-at ff_cold``), ``make alias`` at all four corners. CI on commit 7d5be8d at ff_cold: 26.09 dB (high range) and 27.87 dB (low range), met, and the model within 0.15 and 0.42 dB of them, met. ``make alias`` on commit 8ff1c73: 26.15 to 28.75 dB (high range) and 27.86 to 30.10 dB (low range) over the four corners, all on transistors with the core extracted.
    * - 26
      - A transistor two-tone run gave an in-band IIP3 of -8.4 dBm in the high
        range at tt, where the model gave -5.7 dBm.

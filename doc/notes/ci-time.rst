@@ -109,6 +109,12 @@ holds 336 of the 633 transistors of a whole-mixer run.
    idle machine the spur bench took 65 s for one sample at tt and the model
    bench 177 s at tt.
 
+CI on commit 7d5be8d, with the sixth change, took 48 minutes (2867 s) on a
+machine with nothing else running: 41 minutes for the spec phase and 5.5 for
+the planted faults, against 53 and 9 on commit 9b43f0a. Every transistor
+figure came out as before, and the model's agreement and alias errors moved
+by at most 0.03 dB.
+
 A maximum step of 10 ps in the shooting runs of ``benches/lo_settle.inc``
 (2 ps today) took the lo bench from 93 to 76 CPU-seconds at ss_cold and moved
 the overlap by 0.04 ps, but the bench's own test case then settled the gate

@@ -12,7 +12,7 @@ sakmix is a two-range charge-sampling downconversion mixer for the receive path 
 
 ## Results
 
-Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone of commit 9b43f0a, with an empty HOME, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. `.ci/run` passed in 63 minutes on 8 cores. The sign-off of signoff/sakmix.toml ended in SIGNOFF OPEN (50 of 53 rows met, every failure listed in `signoff/pending`) and that of signoff/sakmix_core.toml in SIGNOFF PASS. The worst corner is named.
+Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone of commit 7d5be8d, with an empty HOME, with the sampler core drawn and extracted (capacitance only) and the other blocks as transistor schematics, at the corners tt, ss_cold, ss_hot and ff_cold. `.ci/run` passed in 48 minutes on 8 cores. The sign-off of signoff/sakmix.toml ended in SIGNOFF OPEN (50 of 53 rows met, every failure listed in `signoff/pending`) and that of signoff/sakmix_core.toml in SIGNOFF PASS. The worst corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone
 | Alias below the wanted tone, 1.2 GHz LO | at least 25 dB | 27.57 dB | ff_cold | met, model |
 | In-band IIP3, 2.4 GHz LO | at least -15 dBm | -6.02 dBm | ss_cold | met, model |
 | In-band IIP3, 1.2 GHz LO | at least -15 dBm | -12.09 dBm | ss_cold | met, model |
-| Rotation-pattern spur, 10 mismatch samples | at most -50 dBc | -64.50 dBc | tt, sample 2 | met, model |
+| Rotation-pattern spur, 10 mismatch samples | at most -50 dBc | -64.49 dBc | tt, sample 2 | met, model |
 | Model against the closed-form gain, N = 1 | at most 0.5 dB | 0.054 dB | | met, model |
 | Power, analog blocks, 2.4 GHz LO | at most 15 mW | 8.15 mW | tt | met, extracted core |
 | Power, sequencer, flow report | | 0.469 mW | typical library | routed sequencer |
@@ -40,8 +40,8 @@ Figures from `signoff run signoff/sakmix.toml` inside `.ci/run` on a clean clone
 | DSB noise figure, estimate from .noise and kT/C (stretch) | at most 12 dB | 7.27 dB | ss_hot | met, estimate, extracted core |
 | Alias above the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.86, 27.82 dB | ff_cold | met, extracted core |
 | Alias below the LO on transistors, 2.4 and 1.2 GHz LO (project rows) | at least 25 dB | 26.09, 27.87 dB | ff_cold | met, extracted core |
-| Model alias against the transistors', above the LO (project rows) | at most 1 dB | 0.23, 0.25 dB | ff_cold | met, model and extracted core |
-| Model alias against the transistors', below the LO (project rows) | at most 1 dB | 0.17, 0.45 dB | ff_cold | met, model and extracted core |
+| Model alias against the transistors', above the LO (project rows) | at most 1 dB | 0.22, 0.24 dB | ff_cold | met, model and extracted core |
+| Model alias against the transistors', below the LO (project rows) | at most 1 dB | 0.15, 0.42 dB | ff_cold | met, model and extracted core |
 | Input return loss, 2.4 and 1.2 GHz (project rows) | at least 10 dB | 10.07, 14.97 dB | ff_cold | met, schematic |
 | Follower current source Vds in the whole-mixer run (project row) | at least 0.3 V | 0.309 V | ss_cold | met, extracted core |
 | Output hold after adc_clk rises, both ranges (project row) | at least 100 ps | 212 ps | ss_hot | met, extracted core |
