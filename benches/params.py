@@ -926,16 +926,7 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None, s
     if sampling not in SAMPLING:
         raise ParamsError(f"unknown sampling instant '{sampling}'; it is one of {', '.join(SAMPLING)}")
     # the sampling-instant runs take the longest, so they start first
-    decks = {f"timing_{name}": "" for name in ranges} if sampling == "runs" else {}
-    windows = {}
-    for name in ranges:
-        lo_hz, _, range_hi = RANGES[name]
-        decks[f"leak_{name}"] = leak_deck(f"leak_{name}", header, netlist, lo_hz, range_hi)
-        fit_ports = [port * lo_hz / PORT_HZ for port in FIT_PORTS]
-        check_ports = [port * lo_hz / PORT_HZ for port in CHECK_PORTS]
-        decks[f"gm_{name}"], windows[name] = gm_deck(f"gm_{name}", header, netlist, lo_hz, fit_ports, FIT_SWING, -1)
-        decks[f"gm_{name}_check"], windows[f"{name}_check"] = gm_deck(f"gm_{name}_check", header, netlist, lo_hz,
-                                                                         check_ports, CHECK_SWING, 1)
+    decks, windows = {}, {}
     if sampling == "runs":
         try:
             cells = pathlib.Path(netlist).read_text(errors="replace").lower()
@@ -948,6 +939,15 @@ def extract(folder, header, netlist, vdd, ranges=("high", "low"), report=None, s
         for name in ranges:
             lo_hz, ratio, range_hi = RANGES[name]
             decks[f"timing_{name}"] = timing_deck(f"timing_{name}", header, netlist, lo_hz, ratio, range_hi)
+
+    for name in ranges:
+        lo_hz, _, range_hi = RANGES[name]
+        decks[f"leak_{name}"] = leak_deck(f"leak_{name}", header, netlist, lo_hz, range_hi)
+        fit_ports = [port * lo_hz / PORT_HZ for port in FIT_PORTS]
+        check_ports = [port * lo_hz / PORT_HZ for port in CHECK_PORTS]
+        decks[f"gm_{name}"], windows[name] = gm_deck(f"gm_{name}", header, netlist, lo_hz, fit_ports, FIT_SWING, -1)
+        decks[f"gm_{name}_check"], windows[f"{name}_check"] = gm_deck(f"gm_{name}_check", header, netlist, lo_hz,
+                                                                         check_ports, CHECK_SWING, 1)
     decks["core"] = core_deck(header, netlist, vdd)
     for capacitor in range(4):
         decks[f"read{capacitor}"] = read_deck(header, netlist, vdd, capacitor)
