@@ -643,7 +643,7 @@ def mixer_deck(title, header, netlist, lo_hz, range_hi, rf, release_ns, stop_ns,
     top = TOP.read_text().replace("$ROOT", str(TOP.parent.parent))
     width, period = format(0.5 / lo_hz - 30e-12, lo_format), format(1 / lo_hz, lo_format)
     source = f"sin(0 {rf[0]} {rf[1]})" if rf else "0"
-    saves = " ".join(dict.fromkeys(vector for vector in columns.values() if vector.startswith("v(")))
+    saves = " ".join(columns.values())
     lets = "\n".join(f"let {name} = {vector}" for name, vector in columns.items() if name != vector)
     return f"""* {title}
 .include "{header}"
